@@ -1,0 +1,48 @@
+# Vuscel: SKY130 low-voltage level-shifter library.  `make` builds and signs off every cell;
+# `make test` is the full CI check.  Build output goes to build/.
+PHYSICAL := tap decap fill_1 fill_2 fill_4
+LOGIC    :=
+CELLS    := $(PHYSICAL) $(LOGIC)
+PY       := .venv/bin/python
+export PYTHONPATH := $(CURDIR)
+JOBS     ?= $(shell nproc)
+
+.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean
+all: cells template-check block report
+
+venv: .venv/.installed
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+# --- per-cell sign-off (make -j runs cells in parallel) ------------------------------
+cells: $(CELLS)
+	@$(PY) -m flow.report_signoff $(CELLS)
+$(CELLS): venv
+	@echo "[signoff] $@"
+	-@$(PY) -m flow.signoff $@
+
+# --- template check on the committed LEFs and layouts --------------------------------
+template-check: venv
+	$(PY) -m flow.template_check $(foreach c,$(CELLS),lib/lef/$(c).lef cells/$(c)/$(c).mag)
+
+# --- developer targets: regenerate committed sources from the generators -------------
+mags: venv
+	for c in $(CELLS); do $(PY) -m flow.layout.gen $$c cells/$$c/$$c.mag; done
+lef: venv
+	for c in $(CELLS); do cp build/$$c/$$c.lef lib/lef/$$c.lef; done
+	$(PY) -m flow.lef.merge lib/vuscel.lef $(foreach c,$(CELLS),lib/lef/$(c).lef)
+
+# --- routed block of kit cells with our physical cells --------------------------------
+block: venv
+	$(PY) -m flow.pnr.block blocks/physical
+
+report: venv
+	@$(PY) -m flow.report_signoff $(CELLS)
+
+test: venv
+	$(PY) -m pytest -n $(JOBS) -q tests
+
+clean:
+	rm -rf build

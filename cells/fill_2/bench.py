@@ -1,0 +1,2 @@
+"""fill_2 test: see template/fill_bench.py."""
+from template.fill_bench import test  # noqa: F401

@@ -1,0 +1,42 @@
+"""Run ngspice in batch and read back `.meas`/`print` results; fail loudly (ngspice often exits 0 on errors)."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
+CORNERS = {  # name: (model section, temperature C, VPWR, VDDL)
+    "tt": ("tt", 25, 1.80, 0.50),
+    "ss": ("ss", -40, 1.80, 0.50),
+}
+ERROR_PATTERNS = re.compile(r"^(Error|ERROR|.*fatal|.*Unknown model|.*could not find|.*no such)", re.M)
+
+
+def models_line(corner):
+    return f".lib {MODELS} {CORNERS[corner][0]}\n.temp {CORNERS[corner][1]}\n"
+
+
+def run(deck, workdir, name="deck", timeout=1200):
+    """Write deck to workdir/name.spice, run ngspice -b, return the log text. Raises on failure."""
+    work = Path(workdir)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK / "libs.tech/ngspice/spinit", work / ".spiceinit")
+    (work / f"{name}.spice").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work, capture_output=True,
+                       text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (work / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in ERROR_PATTERNS.finditer(log)]
+    if p.returncode != 0 or bad or "VUSCEL_END" not in log:
+        raise RuntimeError(f"ngspice failed in {work}/{name}.spice (exit {p.returncode}): {bad[:3]}")
+    return log
+
+
+def measures(log):
+    """name = value pairs printed by .meas / echo lines ('name = 1.2e-9' or 'name  =  1.2e-09 ...')."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out

@@ -1,0 +1,53 @@
+# Magic batch sign-off of one cell: full DRC on the lone cell and its benches, GDS, extraction, LEF.
+# env: CELL, CELLDIR (folder of CELL.mag), TAPDIR, WORK (output folder). Results: $WORK/magic.txt
+set cell $env(CELL)
+set work $env(WORK)
+addpath $env(CELLDIR)
+addpath $env(TAPDIR)
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+addpath $work
+set out [open $work/magic.txt w]
+
+# LEF (only the top layer of each pin)
+load $cell
+lef write $work/$cell.lef -toplayer
+puts $out "LEF $cell done"
+
+proc drc_count {top} {
+    load $top
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    set why {}
+    foreach {w rects} [drc listall why] {
+        incr n [llength $rects]
+        lappend why "[llength $rects] $w"
+    }
+    return [list $n $why]
+}
+
+foreach top [list $cell ${cell}_tapbench ${cell}_abut] {
+    lassign [drc_count $top] n why
+    puts $out "DRC $top $n"
+    foreach w $why { puts $out "WHY $top $w" }
+}
+load ${cell}_drcset
+gds write $work/${cell}_drcset.gds
+load $cell
+gds write $work/$cell.gds
+
+# LVS netlist and C netlist
+load $cell
+extract path $work
+extract all
+ext2spice lvs
+ext2spice -p $work -o $work/$cell.lvs.spice
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p $work -o $work/$cell.c.spice
+puts $out "EXTRACT $cell done"
+
+close $out
+quit -noprompt

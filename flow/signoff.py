@@ -1,0 +1,144 @@
+"""Sign-off of one cell, from source, into build/<cell>/signoff.json.
+
+Steps: regenerate the layout and compare with the committed .mag; Magic full DRC (lone, between
+taps, abutment array), GDS, extraction, LEF; the kit's KLayout deck on the benches; xschem
+netlist; netgen LVS; R+C extraction and the cell's own test at tt and ss; LEF compare.
+usage: python -m flow.signoff CELL
+"""
+import importlib.util
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from flow.drc import benches, klayout_drc
+from flow.layout.gen import load_generator
+from flow.lvs import lvs
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
+XSCHEMRC = PDK / "libs.tech/xschem/xschemrc"
+
+
+def magic(script, env, log):
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                       env={**os.environ, **env}, capture_output=True, text=True, timeout=1800)
+    Path(log).write_text(p.stdout + p.stderr)
+    return p.stdout + p.stderr
+
+
+def xschem_netlist(sch, outdir, name):
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--netlist_path",
+                    str(outdir), "--netlist_filename", name, "--tcl",
+                    "set lvs_netlist 1; set top_is_subckt 1", str(sch)],
+                   capture_output=True, text=True, timeout=120)
+    out = Path(outdir) / name
+    text = out.read_text() if out.exists() else ""
+    if "IS MISSING" in text or not re.search(r"^\.subckt ", text, re.M):
+        raise RuntimeError(f"xschem netlist of {sch} is broken (missing symbol or no .subckt)")
+    return out
+
+
+def device_count(netlist):
+    return sum(1 for ln in Path(netlist).read_text().splitlines() if ln[:1] and ln[0] in "XxMm")
+
+
+def load_bench(cell):
+    path = ROOT / "cells" / cell / "bench.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{cell}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def signoff(cell, celldir=None, work=None, corners=("tt", "ss")):
+    """Run every check on cells/<cell> (or a damaged copy in celldir); return the result dict."""
+    t0 = time.time()
+    src = Path(celldir or ROOT / "cells" / cell)
+    work = Path(work or ROOT / "build" / cell)
+    work.mkdir(parents=True, exist_ok=True)
+    res = {"cell": cell, "checks": {}}
+    chk = res["checks"]
+    gen = load_generator(cell)
+    width = gen.WIDTH
+    res["width"], res["area"] = width, round(width * 5.44, 4)
+
+    # 1. layout source regenerates identically
+    regen = work / "gen" / f"{cell}.mag"
+    gen.build().write(regen)
+    committed = src / f"{cell}.mag"
+    chk["layout_regen"] = {"ok": committed.exists() and committed.read_text() == regen.read_text()}
+
+    # 2. Magic: DRC, GDS, extraction, LEF
+    benches.main(cell, width, work)
+    log = magic(ROOT / "flow/drc/magic_cell.tcl",
+                {"CELL": cell, "CELLDIR": str(src), "TAPDIR": str(ROOT / "cells/tap"), "WORK": str(work)},
+                work / "magic.log")
+    txt = (work / "magic.txt").read_text() if (work / "magic.txt").exists() else ""
+    drc = {m.group(1): int(m.group(2)) for m in re.finditer(r"^DRC (\S+) (\d+)$", txt, re.M)}
+    why = re.findall(r"^WHY (\S+) (.*)$", txt, re.M)
+    for top in (f"{cell}_tapbench", f"{cell}_abut"):
+        chk[f"magic_drc_{top.split('_')[-1]}"] = {"ok": drc.get(top) == 0, "errors": drc.get(top),
+                                                   "why": [w for t, w in why if t == top]}
+    res["magic_drc_lone"] = drc.get(cell)
+    shorted = re.findall(r'Ports "(\S+)" and "(\S+)" are electrically shorted', log)
+
+    # 3. KLayout deck on both benches (one GDS)
+    try:
+        counts = klayout_drc.run(work / f"{cell}_drcset.gds", f"{cell}_drcset", work / "klayout.lyrdb")
+        chk["klayout_drc"] = {"ok": sum(counts.values()) == 0, "errors": sum(counts.values()),
+                              "rules": dict(counts)}
+    except (RuntimeError, FileNotFoundError) as e:
+        chk["klayout_drc"] = {"ok": False, "error": str(e)}
+
+    # 4. LVS against the xschem netlist
+    try:
+        sch = xschem_netlist(src / f"{cell}.sch", work, f"{cell}.sch.spice")
+        lay = work / f"{cell}.lvs.spice"
+        if device_count(sch) == 0 and device_count(lay) == 0:
+            rpt_ok, why_ = lvs.run(lay, sch, cell, work / "lvs")
+            rpt = (work / "lvs.out").read_text()
+            ok = "Cell pin lists are equivalent." in rpt and "has no elements" in rpt
+            chk["lvs"] = {"ok": ok and not shorted, "result": "no devices; pin lists equal" if ok else why_}
+        else:
+            ok, why_ = lvs.run(lay, sch, cell, work / "lvs")
+            chk["lvs"] = {"ok": ok, "result": why_}
+    except (RuntimeError, FileNotFoundError) as e:
+        chk["lvs"] = {"ok": False, "result": str(e)}
+    if shorted and cell != "tap":
+        chk["lvs"]["ok"] = False
+        chk["lvs"]["result"] += f"; Magic reports shorted ports {shorted}"
+
+    # 5. R+C extraction and the cell's own test at each corner
+    magic(ROOT / "flow/extract/rc.tcl", {"CELL": cell, "CELLDIR": str(src), "WORK": str(work)},
+          work / "rc.log")
+    rcnet = work / "rc" / f"{cell}.rc.spice"
+    sim = {}
+    bench = load_bench(cell)
+    for corner in corners:
+        try:
+            ok, data = bench.test(str(rcnet), work / "sim" / corner, corner, mag=str(src / f"{cell}.mag"))
+        except (RuntimeError, FileNotFoundError, KeyError) as e:
+            ok, data = False, {"error": str(e)}
+        sim[corner] = {"ok": ok, **data}
+    chk["extracted_test"] = {"ok": rcnet.exists() and all(s["ok"] for s in sim.values()), "corners": sim}
+
+    # 6. LEF equals the committed one
+    lef_new, lef_old = work / f"{cell}.lef", ROOT / "lib" / "lef" / f"{cell}.lef"
+    chk["lef"] = {"ok": lef_new.exists() and lef_old.exists() and lef_new.read_text() == lef_old.read_text()}
+
+    res["ok"] = all(c["ok"] for c in chk.values())
+    res["seconds"] = round(time.time() - t0, 1)
+    (work / "signoff.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+if __name__ == "__main__":
+    r = signoff(sys.argv[1])
+    bad = [k for k, v in r["checks"].items() if not v["ok"]]
+    print(f"{r['cell']:12s} {'PASS' if r['ok'] else 'FAIL ' + ','.join(bad)}  ({r['seconds']} s)")
+    sys.exit(0 if r["ok"] else 1)

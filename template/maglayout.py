@@ -1,0 +1,115 @@
+"""Write Magic .mag layouts from Python, on the Vuscel template.
+
+Coordinates are given in um and stored in Magic file units (5 nm, `magscale 1 2`).
+The file is written in a fixed order so that regenerating it gives identical text.
+"""
+from pathlib import Path
+
+from . import template as T
+
+UNIT = 200  # file units per um
+
+# Magic layer names accepted here (left: our short name, right: the name written to .mag)
+LAYERS = {
+    "nwell": "nwell", "pwell": "pwell",
+    "ndiff": "ndiff", "pdiff": "pdiff", "ptap": "psubdiff", "ntap": "nsubdiff",
+    "ndc": "ndiffc", "pdc": "pdiffc", "psc": "psubdiffcont", "nsc": "nsubdiffcont",
+    "nfet": "nmos", "pfet": "pmos", "nfet_lvt": "nmoslvt", "pfet_lvt": "pmoslvt",
+    "pfet_hvt": "pmoshvt",
+    "poly": "poly", "pc": "polycont",
+    "li1": "locali", "mcon": "viali", "met1": "metal1", "via1": "via1", "met2": "metal2",
+}
+ORDER = list(dict.fromkeys(LAYERS.values()))
+
+
+def u(x):
+    """um -> file units (exact on the 5 nm grid)."""
+    v = round(x * UNIT)
+    if abs(v - x * UNIT) > 1e-6:
+        raise ValueError(f"{x} um is off the 5 nm grid")
+    return v
+
+
+class Layout:
+    def __init__(self, name, width):
+        T.check_width(width)
+        self.name, self.width = name, width
+        self.rects = {}          # mag layer -> list of (x1,y1,x2,y2) in file units
+        self.labels = []         # (layer, rect, text, port_index, use, class)
+        self.props = {}
+
+    # -- drawing --------------------------------------------------------------
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.rects.setdefault(LAYERS[layer], []).append((u(x1), u(y1), u(x2), u(y2)))
+
+    def port(self, name, layer, x1, y1, x2, y2, index, use="signal", direction="input"):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.rect(layer, x1, y1, x2, y2)
+        self.labels.append((LAYERS[layer], (u(x1), u(y1), u(x2), u(y2)), name, index, use, direction))
+
+    def contact(self, layer, xc, yc, size=0.17):
+        h = size / 2
+        self.rect(layer, xc - h, yc - h, xc + h, yc + h)
+
+    # -- template pieces ------------------------------------------------------
+    def rails(self, with_li=True):
+        """met1 rails (VGND bottom/top, VPWR middle) as ports; optional li1 strip under them."""
+        w = self.width
+        idx = {"VGND": 2, "VPWR": 1}
+        for net, y in T.RAILS:
+            use = "ground" if net == "VGND" else "power"
+            self.port(net, "met1", 0, y - T.RAIL_W / 2, w, y + T.RAIL_W / 2, idx[net], use, "bidirectional")
+            if with_li:
+                self.rect("li1", 0, y - T.LI_RAIL_W / 2, w, y + T.LI_RAIL_W / 2)
+
+    def rail_contacts(self, net_y, xs):
+        """mcon from the li1 strip to the met1 rail at each x centre."""
+        for x in xs:
+            self.contact("mcon", x, net_y)
+
+    def vpwr_nwell(self, x1=None, x2=None):
+        x1 = -T.NWELL_OVERHANG if x1 is None else x1
+        x2 = self.width + T.NWELL_OVERHANG if x2 is None else x2
+        self.rect("nwell", x1, T.NWELL_Y[0], x2, T.NWELL_Y[1])
+
+    def vddl_pin(self, index=5):
+        y, h = T.VDDL_Y, T.VDDL_W / 2
+        self.port("VDDL", "met2", 0, y - h, self.width, y + h, index, "power", "bidirectional")
+
+    def implant_hints(self, nsdm, psdm):
+        w = u(self.width)
+        self.props["MASKHINTS_NSDM"] = " ".join(f"0 {u(a)} {w} {u(b)}" for a, b in nsdm)
+        self.props["MASKHINTS_PSDM"] = " ".join(f"0 {u(a)} {w} {u(b)}" for a, b in psdm)
+
+    def lef_props(self, lef_class="CORE"):
+        self.props["LEFclass"] = lef_class
+        self.props["LEFsite"] = T.SITE_NAME
+        self.props["LEFsymmetry"] = "X Y"
+
+    # -- output ---------------------------------------------------------------
+    def text(self):
+        out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        for layer in ORDER:
+            if layer in self.rects:
+                out.append(f"<< {layer} >>")
+                out += [f"rect {a} {b} {c} {d}" for a, b, c, d in sorted(set(self.rects[layer]))]
+        if self.labels:
+            out.append("<< labels >>")
+            for layer, (a, b, c, d), text, idx, use, direc in self.labels:
+                out.append(f"flabel {layer} s {a} {b} {c} {d} 0 FreeSans 100 0 0 0 {text}")
+                out.append(f"port {idx} nsew {use} {direc}")
+        props = dict(self.props)
+        props["FIXED_BBOX"] = f"0 0 {u(self.width)} {u(T.CELL_H)}"
+        out.append("<< properties >>")
+        out += [f"string {k} {v}" for k, v in sorted(props.items())]
+        out.append("<< end >>")
+        return "\n".join(out) + "\n"
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.text())
+        return path
