@@ -65,10 +65,11 @@ class Layout:
             if with_li:
                 self.rect("li1", 0, y - T.LI_RAIL_W / 2, w, y + T.LI_RAIL_W / 2)
 
-    def rail_contacts(self, net_y, xs):
-        """mcon from the li1 strip to the met1 rail at each x centre."""
-        for x in xs:
-            self.contact("mcon", x, net_y)
+    def rail_contacts(self):
+        """mcon from each li1 rail strip to its met1 rail, on the kit's rail-contact grid."""
+        for _, y in T.RAILS:
+            for x in T.rail_mcon_xs(self.width):
+                self.contact("mcon", x, y)
 
     def vpwr_nwell(self, x1=None, x2=None):
         x1 = -T.NWELL_OVERHANG if x1 is None else x1

@@ -16,6 +16,15 @@ RAIL_W = 0.48
 RAILS = (("VGND", 0.0), ("VPWR", HALF_H), ("VGND", CELL_H))
 LI_RAIL_W = 0.17          # li1 strip under each rail (kit-like)
 
+# li1-met1 contacts on a rail sit only at x = RAIL_MCON_X0 + k*SITE_W, the grid kit hd cells use,
+# so that they line up with the rail contacts of the kit cells in the rows above and below.
+RAIL_MCON_X0 = 0.23
+
+
+def rail_mcon_xs(width):
+    return [round(RAIL_MCON_X0 + k * SITE_W, 3) for k in range(round(width / SITE_W))]
+
+
 # VDDL: met2 bar across the cell.  Its centre sits on met3 track 0.34 + n*0.68 in both
 # orientations (R0: 1.02, MX: 5.44-1.02 = 4.42), so a pdngen met3 stripe reaches it either way.
 VDDL_Y = 1.02

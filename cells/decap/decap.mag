@@ -61,12 +61,24 @@ rect 452 0 486 149
 rect 452 684 486 1088
 rect 452 939 486 1088
 << viali >>
-rect 66 -17 100 17
-rect 66 527 100 561
-rect 66 1071 100 1105
-rect 452 -17 486 17
-rect 452 527 486 561
-rect 452 1071 486 1105
+rect 29 -17 63 17
+rect 29 527 63 561
+rect 29 1071 63 1105
+rect 121 -17 155 17
+rect 121 527 155 561
+rect 121 1071 155 1105
+rect 213 -17 247 17
+rect 213 527 247 561
+rect 213 1071 247 1105
+rect 305 -17 339 17
+rect 305 527 339 561
+rect 305 1071 339 1105
+rect 397 -17 431 17
+rect 397 527 431 561
+rect 397 1071 431 1105
+rect 489 -17 523 17
+rect 489 527 523 561
+rect 489 1071 523 1105
 << metal1 >>
 rect 0 -48 552 48
 rect 0 496 552 592

@@ -30,7 +30,6 @@ def build():
         for x in (XL, XR):
             L.contact("ndc", x, f(0.58))
             L.rect("li1", x - 0.085, f(0.0), x + 0.085, f(0.745))   # S/D -> VGND rail
-            L.contact("mcon", x, f(0.0))
         # gate -> VPWR: li1 from the poly contact to the left column
         L.rect("li1", XL - 0.085, f(0.97), 0.88, f(1.30))
         L.rect("li1", XL - 0.085, f(0.97), XL + 0.085, T.HALF_H)
@@ -47,8 +46,7 @@ def build():
     L.contact("pdc", XR, T.HALF_H)
     L.rect("li1", 1.88, 3.42, XR + 0.085, 3.75)               # gate -> right VGND column
     L.rect("li1", XR - 0.085, 3.42, XR + 0.085, T.CELL_H)
-    for x in (XL, XR):
-        L.contact("mcon", x, T.HALF_H)
+    L.rail_contacts()
     L.rect("pwell", 1.0, 0.30, 1.8, 0.90)
     L.rect("pwell", 1.0, T.CELL_H - 0.90, 1.8, T.CELL_H - 0.30)
     L.port("VPB", "nwell", 1.0, 3.9, 1.6, 4.05, 3, "power", "bidirectional")

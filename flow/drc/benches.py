@@ -2,7 +2,7 @@
 
 tapbench: our tap | CELL | kit tapvpwrvgnd_1 in each half (the second one flipped).
 abutment: two double rows; the cell abuts itself in R0, MY, MX and R180, and kit cells
-(inv_1 per half, taps) on both sides.
+(inv_1 per half, taps) on both sides; kit inv_1 rows share the outer VGND rails above and below.
 """
 import sys
 from pathlib import Path
@@ -61,6 +61,15 @@ def abutment(cell, width, tap_w):
             x += width
         x += b.kit_pair("sky130_fd_sc_hd__inv_1", x, y)
         b.place("tap", tap_w, T.CELL_H, x, y, "R0")
+    # kit rows sharing the outer VGND rails: below row 0 (flipped) and above row 1, each with a kit tap
+    tapk, inv = "sky130_fd_sc_hd__tapvpwrvgnd_1", KIT["sky130_fd_sc_hd__inv_1"]
+    b.place(tapk, KIT[tapk], KIT_H, 0, -KIT_H, "MX")
+    b.place(tapk, KIT[tapk], KIT_H, 0, 2 * T.CELL_H, "R0")
+    xk = KIT[tapk]
+    while xk + inv <= x + tap_w + 1e-6:
+        b.place("sky130_fd_sc_hd__inv_1", inv, KIT_H, xk, -KIT_H, "MX")
+        b.place("sky130_fd_sc_hd__inv_1", inv, KIT_H, xk, 2 * T.CELL_H, "R0")
+        xk += inv
     return b
 
 

@@ -17,7 +17,7 @@ Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-
 ## Extracted tests
 
 - **tap**: tt: VPB-VPWR=True, VNB-VGND=True; ss: VPB-VPWR=True, VNB-VGND=True
-- **decap**: tt: cap_fF=32.1, range_fF=[20.0, 45.0]; ss: cap_fF=32.19, range_fF=[20.0, 45.0]
+- **decap**: tt: cap_fF=32.15, range_fF=[20.0, 45.0]; ss: cap_fF=32.23, range_fF=[20.0, 45.0]
 - **fill_1**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
 - **fill_2**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
 - **fill_4**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
