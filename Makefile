@@ -31,7 +31,7 @@ template-check: venv
 mags: venv
 	for c in $(CELLS); do $(PY) -m flow.layout.gen $$c cells/$$c/$$c.mag; done
 lef: venv
-	for c in $(CELLS); do cp build/$$c/$$c.lef lib/lef/$$c.lef; done
+	for c in $(CELLS); do $(PY) -c 'import sys; from flow.lef.merge import macro; print(macro(open(sys.argv[1]).read()), end="")' build/$$c/$$c.lef > lib/lef/$$c.lef; done
 	$(PY) -m flow.lef.merge lib/vuscel.lef $(foreach c,$(CELLS),lib/lef/$(c).lef)
 
 # --- routed block of kit cells with our physical cells --------------------------------

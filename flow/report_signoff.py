@@ -13,6 +13,9 @@ COLS = [("Magic DRC taps", "magic_drc_tapbench"), ("Magic DRC abut", "magic_drc_
         ("LEF", "lef"), ("layout regen", "layout_regen")]
 
 
+BLOCK_COLS = ["route", "double_height_rows", "merge", "magic_drc", "klayout_drc", "lvs"]
+
+
 def cell_row(r):
     c = r["checks"]
     cells = []
@@ -62,6 +65,20 @@ def main(cells):
           "Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-40 C).", "",
           table, "", "## Extracted tests", ""]
     md += [f"- **{cell}**: {d}" for cell, _, _, d in rows if d]
+    blocks = sorted((ROOT / "build" / "blocks").glob("*/result.json"))
+    if blocks:
+        md += ["", "## Routed blocks", "", "| block | " + " | ".join(BLOCK_COLS) + " | seconds |",
+               "|" + "---|" * (len(BLOCK_COLS) + 2)]
+        for f in blocks:
+            b = json.loads(f.read_text())
+            cols = []
+            for k in BLOCK_COLS:
+                v = b["checks"].get(k)
+                cols.append("not run" if v is None else ("pass" if v["ok"] else "FAIL") +
+                            (f" ({v['errors']})" if v and v.get("errors") is not None else ""))
+            md.append(f"| {b['block']} | " + " | ".join(cols) + f" | {b['seconds']} |")
+            md.append("")
+            md.append(f"{b['block']} instances: " + ", ".join(f"{m} x{n}" for m, n in sorted(b["masters"].items())))
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "signoff.md").write_text("\n".join(md) + "\n")
     if failed:

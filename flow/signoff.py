@@ -16,6 +16,7 @@ from pathlib import Path
 
 from flow.drc import benches, klayout_drc
 from flow.layout.gen import load_generator
+from flow.lef.merge import macro as lef_macro
 from flow.lvs import lvs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,9 +128,19 @@ def signoff(cell, celldir=None, work=None, corners=("tt", "ss")):
         sim[corner] = {"ok": ok, **data}
     chk["extracted_test"] = {"ok": rcnet.exists() and all(s["ok"] for s in sim.values()), "corners": sim}
 
-    # 6. LEF equals the committed one
+    # 6. LEF: Magic's macro equals the committed one (Magic sometimes omits the VERSION header,
+    #    so the MACRO ... END block is what is committed and compared)
     lef_new, lef_old = work / f"{cell}.lef", ROOT / "lib" / "lef" / f"{cell}.lef"
-    chk["lef"] = {"ok": lef_new.exists() and lef_old.exists() and lef_new.read_text() == lef_old.read_text()}
+    try:
+        new_text = lef_macro(lef_new.read_text())
+        same = new_text == lef_old.read_text()
+    except (FileNotFoundError, ValueError):
+        new_text, same = "", False
+    chk["lef"] = {"ok": same}
+    if not same and lef_old.exists():
+        import difflib
+        chk["lef"]["diff"] = list(difflib.unified_diff(lef_old.read_text().splitlines(),
+                                                       new_text.splitlines(), lineterm="", n=0))[:12]
 
     res["ok"] = all(c["ok"] for c in chk.values())
     res["seconds"] = round(time.time() - t0, 1)

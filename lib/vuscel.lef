@@ -262,5 +262,4 @@ MACRO fill_4
     END
   END VNB
 END fill_4
-
 END LIBRARY

@@ -11,7 +11,7 @@ set out [open $work/magic.txt w]
 # LEF (only the top layer of each pin)
 load $cell
 lef write $work/$cell.lef -toplayer
-puts $out "LEF $cell done"
+puts $out "LEF $cell [file size $work/$cell.lef]"
 
 proc drc_count {top} {
     load $top

@@ -23,14 +23,14 @@ END {T.SITE_NAME}
 
 
 def macro(text):
-    m = re.search(r"^MACRO .*?^END \S+\s*$", text, re.M | re.S)
+    m = re.search(r"^MACRO (\S+)$.*?^END \1$", text, re.M | re.S)
     if not m:
         raise ValueError("no MACRO in LEF")
-    return m.group(0).rstrip() + "\n\n"
+    return m.group(0) + "\n"
 
 
 def main(out, lefs):
-    body = "".join(macro(Path(f).read_text()) for f in lefs)
+    body = "\n".join(macro(Path(f).read_text()) for f in lefs)
     Path(out).write_text(HEADER + body + "END LIBRARY\n")
 
 

@@ -9,7 +9,7 @@ Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-
 | cell | area um2 | Magic DRC taps | Magic DRC abut | KLayout DRC | LVS | extracted test | LEF | layout regen |
 |---|---|---|---|---|---|---|---|---|
 | tap | 2.50 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| decap | 15.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| decap | 15.01 | pass (0) | pass (0) | pass (0) | pass | pass | FAIL | pass |
 | fill_1 | 2.50 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
 | fill_2 | 5.00 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
 | fill_4 | 10.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
@@ -21,3 +21,11 @@ Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-
 - **fill_1**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
 - **fill_2**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
 - **fill_4**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
+
+## Routed blocks
+
+| block | route | double_height_rows | merge | magic_drc | klayout_drc | lvs | seconds |
+|---|---|---|---|---|---|---|---|
+| physical | pass | pass | pass | pass (0) | pass (0) | pass | 80.1 |
+
+physical instances: decap x4, fill_1 x2, fill_2 x2, fill_4 x2, sky130_fd_sc_hd__buf_2 x4, sky130_fd_sc_hd__dfxtp_1 x4, sky130_fd_sc_hd__fill_1 x46, sky130_fd_sc_hd__fill_2 x44, sky130_fd_sc_hd__fill_4 x53, sky130_fd_sc_hd__fill_8 x168, sky130_fd_sc_hd__inv_2 x4, sky130_fd_sc_hd__nand2_1 x4, sky130_fd_sc_hd__tapvpwrvgnd_1 x30, tap x4
