@@ -55,26 +55,43 @@ class Layout:
         self.rect(layer, xc - h, yc - h, xc + h, yc + h)
 
     # -- template pieces ------------------------------------------------------
-    def rails(self, with_li=True):
-        """met1 rails (VGND bottom/top, VPWR middle) as ports; optional li1 strip under them."""
+    def rails(self, with_li=True, middle_li=None):
+        """met1 rails (VGND bottom/top, VPWR middle) as ports; li1 strips under the outer rails
+        (with_li) and under the middle one (middle_li, default = with_li)."""
         w = self.width
         idx = {"VGND": 2, "VPWR": 1}
+        middle_li = with_li if middle_li is None else middle_li
+        self.rail_li = []
         for net, y in T.RAILS:
             use = "ground" if net == "VGND" else "power"
             self.port(net, "met1", 0, y - T.RAIL_W / 2, w, y + T.RAIL_W / 2, idx[net], use, "bidirectional")
-            if with_li:
+            if (with_li and net == "VGND") or (middle_li and net == "VPWR"):
                 self.rect("li1", 0, y - T.LI_RAIL_W / 2, w, y + T.LI_RAIL_W / 2)
+                self.rail_li.append(y)
 
     def rail_contacts(self):
         """mcon from each li1 rail strip to its met1 rail, on the kit's rail-contact grid."""
-        for _, y in T.RAILS:
+        for y in self.rail_li:
             for x in T.rail_mcon_xs(self.width):
                 self.contact("mcon", x, y)
+
+    def rail_contact(self, k, y):
+        """One li1-met1 contact on the rail at y, at the k-th grid position (x = 0.23 + 0.46 k)."""
+        x = T.rail_mcon_xs(self.width)[k]
+        self.contact("mcon", x, y)
+        return x
 
     def vpwr_nwell(self, x1=None, x2=None):
         x1 = -T.NWELL_OVERHANG if x1 is None else x1
         x2 = self.width + T.NWELL_OVERHANG if x2 is None else x2
         self.rect("nwell", x1, T.NWELL_Y[0], x2, T.NWELL_Y[1])
+
+    def vddl_nwell(self, x1, x2, y1=None, y2=None):
+        """A VDDL n-well island; it must stay inside the template's keep-in."""
+        k = T.vddl_nwell_keepin(self.width)
+        if x1 < k[0] - 1e-9 or x2 > k[1] + 1e-9:
+            raise ValueError(f"VDDL n-well x={x1}..{x2} leaves the keep-in {k}")
+        self.rect("nwell", x1, T.NWELL_Y[0] if y1 is None else y1, x2, T.NWELL_Y[1] if y2 is None else y2)
 
     def vddl_pin(self, index=5):
         y, h = T.VDDL_Y, T.VDDL_W / 2
