@@ -28,9 +28,9 @@ def subckt_ports(netlist, cell):
     return m.group(1).split()
 
 
-def levels(corner):
-    _, _, vpwr, vddl = CORNERS[corner]
-    return {"VPWR": vpwr, "VDDL": vddl, "VGND": 0.0}
+def levels(corner, vddl=None):
+    _, _, vpwr, vddl0 = CORNERS[corner]
+    return {"VPWR": vpwr, "VDDL": vddl0 if vddl is None else vddl, "VGND": 0.0}
 
 
 def sequence(spec):
@@ -63,14 +63,18 @@ def pwl(values, lv, t_state):
 LOADS = ("5f", "fo4")
 
 
-def deck(spec, cell, netlist, corner):
-    """One deck, both loads: a DUT copy per load with its own supply sources (node suffix _<load>)."""
-    lv = levels(corner)
+def deck(spec, cell, netlist, corner, vddl=None, alias=None):
+    """One deck, both loads: a DUT copy per load with its own supply sources (node suffix _<load>).
+    alias maps the cell's port names to ours (a kit cell's LOWLVPWR -> VDDL, SLEEP_B -> ...)."""
+    lv = levels(corner, vddl)
     seq = sequence(spec)
-    T = STATE_NS[corner]
-    ports = subckt_ports(netlist, cell)
+    T = STATE_NS[corner] * spec.get("state_scale", 1)
+    alias = alias or {}
+    ports = [alias.get(p, p) for p in subckt_ports(netlist, cell)]
     supplies = [s for s in ("VPWR", "VDDL") if s in ports]
-    lines = [f"* {cell} bench, {corner}", models_line(corner), f".include {netlist}", f".include {KIT_SPICE}"]
+    lines = [f"* {cell} bench, {corner}", models_line(corner), f".include {netlist}"]
+    if Path(netlist).resolve() != KIT_SPICE.resolve():
+        lines.append(f".include {KIT_SPICE}")
     for p, sup in spec["inputs"].items():
         lines.append(f"V{p} {p} 0 PWL({pwl([st[p] for st in seq], lv[sup], T)})")
     n_states = len(seq)
@@ -110,10 +114,10 @@ def deck(spec, cell, netlist, corner):
     return "\n".join(lines) + "\n", seq, supplies
 
 
-def run_cell(spec, cell, netlist, workdir, corner):
-    """Return (ok, data) for the 5 fF and fan-out-of-4 loads at this corner."""
-    lv = levels(corner)
-    text, seq, supplies = deck(spec, cell, netlist, corner)
+def run_cell(spec, cell, netlist, workdir, corner, vddl=None, alias=None):
+    """Return (ok, data) for the 5 fF and fan-out-of-4 loads at this corner (VDDL as given)."""
+    lv = levels(corner, vddl)
+    text, seq, supplies = deck(spec, cell, netlist, corner, vddl, alias)
     m = measures(run(text, Path(workdir), f"{cell}_{corner}"))
     out, ok_all = {}, True
     for load in LOADS:

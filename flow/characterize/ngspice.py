@@ -11,7 +11,7 @@ CORNERS = {  # name: (model section, temperature C, VPWR, VDDL)
     "tt": ("tt", 25, 1.80, 0.50),
     "ss": ("ss", -40, 1.80, 0.50),
 }
-ERROR_PATTERNS = re.compile(r"^(Error|ERROR|.*fatal|.*Unknown model|.*could not find|.*no such)", re.M)
+ERROR_PATTERNS = re.compile(r"^(?:Error|ERROR|.*fatal|.*Unknown model|.*could not find|.*no such).*$", re.M)
 
 
 def models_line(corner):
@@ -28,7 +28,8 @@ def run(deck, workdir, name="deck", timeout=1200):
                        text=True, timeout=timeout)
     log = p.stdout + p.stderr
     (work / f"{name}.log").write_text(log)
-    bad = [m.group(0) for m in ERROR_PATTERNS.finditer(log)]
+    # a failed .meas ("Error: measure ...") is a missing result, judged by the caller
+    bad = [m.group(0) for m in ERROR_PATTERNS.finditer(log) if not m.group(0).startswith("Error: measure")]
     if p.returncode != 0 or bad or "VUSCEL_END" not in log:
         raise RuntimeError(f"ngspice failed in {work}/{name}.spice (exit {p.returncode}): {bad[:3]}")
     return log

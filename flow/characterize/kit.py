@@ -1,0 +1,27 @@
+"""The kit's lpflow level-shifter and isolation cells, measured by the same benches as ours."""
+from flow.characterize.logic_bench import KIT_SPICE, run_cell
+
+P = "sky130_fd_sc_hd__"
+LSBUF = dict(inputs={"A": "VDDL"}, outputs={"X": "VPWR"}, function=lambda s: {"X": s["A"]}, data="A")
+KIT_CELLS = {
+    P + "lpflow_lsbuf_lh_isowell_tap_1": (LSBUF, {"LOWLVPWR": "VDDL"}),
+    P + "lpflow_lsbuf_lh_isowell_tap_2": (LSBUF, {"LOWLVPWR": "VDDL"}),
+    P + "lpflow_lsbuf_lh_isowell_tap_4": (LSBUF, {"LOWLVPWR": "VDDL"}),
+    P + "lpflow_inputiso0n_1": (dict(inputs={"A": "VPWR", "SLEEP_B": "VPWR"}, outputs={"X": "VPWR"},
+                                     function=lambda s: {"X": s["A"] & s["SLEEP_B"]}, data="A",
+                                     hold={"SLEEP_B": 1}), {}),
+    P + "lpflow_inputiso1p_1": (dict(inputs={"A": "VPWR", "SLEEP": "VPWR"}, outputs={"X": "VPWR"},
+                                     function=lambda s: {"X": s["A"] | s["SLEEP"]}, data="A",
+                                     hold={"SLEEP": 0}), {}),
+    P + "lpflow_isobufsrc_1": (dict(inputs={"A": "VPWR", "SLEEP": "VPWR"}, outputs={"X": "VPWR"},
+                                    function=lambda s: {"X": s["A"] & (1 - s["SLEEP"])}, data="A",
+                                    hold={"SLEEP": 0}), {}),
+}
+AREA = {  # um2, from the kit LEF (SIZE)
+    P + "lpflow_lsbuf_lh_isowell_tap_1": 6.44 * 5.44,
+}
+
+
+def measure(cell, workdir, corner, vddl=None):
+    spec, alias = KIT_CELLS[cell]
+    return run_cell(spec, cell, str(KIT_SPICE), workdir, corner, vddl=vddl, alias=alias)
