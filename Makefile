@@ -1,7 +1,7 @@
 # Vuscel: SKY130 low-voltage level-shifter library.  `make` builds and signs off every cell;
 # `make test` is the full CI check.  Build output goes to build/.
 PHYSICAL := tap decap fill_1 fill_2 fill_4
-LOGIC    :=
+LOGIC    := scldly_1
 CELLS    := $(PHYSICAL) $(LOGIC)
 PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
