@@ -3,11 +3,12 @@
 PHYSICAL := tap decap fill_1 fill_2 fill_4
 LOGIC    := scldly_1
 CELLS    := $(PHYSICAL) $(LOGIC)
+LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean
+.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit
 all: cells template-check block report
 
 venv: .venv/.installed
@@ -38,8 +39,19 @@ lef: venv
 block: venv
 	$(PY) -m flow.pnr.block blocks/physical
 
-report: venv
+report: venv loadmodel
 	@$(PY) -m flow.report_signoff $(CELLS)
+	$(PY) -m flow.report.make_reports
+
+# --- measurements behind the reports ---------------------------------------------------
+loadmodel: venv
+	$(PY) loadmodel/fit_load.py
+vmin-cells: venv
+	$(PY) -m flow.characterize.vmin $(LOGIC_FULLSWING)
+vmin-kit: venv
+	$(PY) -m flow.characterize.vmin --kit
+kit: venv
+	$(PY) -m flow.characterize.kit_runs
 
 test: venv
 	$(PY) -m pytest -n $(JOBS) -q tests
