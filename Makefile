@@ -8,7 +8,7 @@ PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit
+.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit liberty liberty-build
 all: cells template-check block report
 
 venv: .venv/.installed
@@ -53,8 +53,20 @@ vmin-kit: venv
 kit: venv
 	$(PY) -m flow.characterize.kit_runs
 
+# CI: rebuild every cell and the Liberty from source (nothing cached), then pytest checks the
+# results and runs the damage tests and blocks.
 test: venv
+	rm -rf build/*/signoff.json build/*/rc build/char build/lib build/blocks build/damage
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS)
+	$(MAKE) --no-print-directory liberty-build
 	$(PY) -m pytest -n $(JOBS) -q tests
+
+# --- Liberty (both corners) from the extracted netlists ---------------------------------
+LIBERTY_CELLS := $(LOGIC_FULLSWING)
+liberty-build: venv
+	$(PY) -m flow.characterize.run build/lib $(LIBERTY_CELLS) --physical $(PHYSICAL) --untimed scldly_1
+liberty: liberty-build
+	cp build/lib/*.lib lib/
 
 clean:
 	rm -rf build

@@ -40,7 +40,11 @@ def job(args):
     return args, charlib.char_arc(spec, cell, netlist, corner, arc, work)
 
 
-def main(outdir, cells, physical, netlists, jobs=None):
+UNTIMED_NOTE = ("low-swing differential inputs: no NLDM timing here; its delay, swing and current "
+                "are measured by cells/{cell}/bench.py and reported in reports/clamps_and_downshifters.md")
+
+
+def main(outdir, cells, physical, netlists, jobs=None, untimed=()):
     jobs_list = []
     for cell in cells:
         net = netlists.get(cell, str(ROOT / "build" / cell / "rc" / f"{cell}.rc.spice"))
@@ -69,6 +73,11 @@ def main(outdir, cells, physical, netlists, jobs=None):
             data[cell] = {"kind": "logic", "spec": spec, "area": round(width_of(cell) * 5.44, 4),
                           "ports": subckt_ports(net, cell), "arcs": arcs, "cin": cin,
                           "leakage": results[("leak", cell, corner, None, net)]}
+        for cell in untimed:
+            spec = spec_of(cell)
+            ports = list(spec["inputs"]) + list(spec["outputs"]) + ["VPWR", "VGND", "VPB", "VNB"]
+            data[cell] = {"kind": "untimed", "spec": spec, "area": round(width_of(cell) * 5.44, 4),
+                          "ports": ports, "note": UNTIMED_NOTE.format(cell=cell)}
         for cell in physical:
             ports = ["VPWR", "VGND"] + (["VPB", "VNB"] if cell != "tap" else [])
             data[cell] = {"kind": "physical", "spec": {}, "area": round(width_of(cell) * 5.44, 4),
@@ -84,9 +93,11 @@ def main(outdir, cells, physical, netlists, jobs=None):
 if __name__ == "__main__":
     args = sys.argv[1:]
     outdir = args.pop(0)
-    cells, physical, nets, mode = [], [], {}, "cells"
+    cells, physical, nets, untimed, mode = [], [], {}, [], "cells"
     for a in args:
-        if a == "--physical":
+        if a == "--untimed":
+            mode = "untimed"
+        elif a == "--physical":
             mode = "physical"
         elif a == "--netlist":
             mode = "netlist"
@@ -95,6 +106,8 @@ if __name__ == "__main__":
             nets[c] = p
         elif mode == "physical":
             physical.append(a)
+        elif mode == "untimed":
+            untimed.append(a)
         else:
             cells.append(a)
-    main(outdir, cells, physical, nets)
+    main(outdir, cells, physical, nets, untimed=untimed)

@@ -72,6 +72,18 @@ def cell_text(cell, d, corner):
         lines.append(pg_pins(ports))
         lines.append("  }\n")
         return "".join(lines)
+    if d["kind"] == "untimed":
+        lines.append(f"    /* {d['note']} */\n")
+        lines.append(pg_pins(ports))
+        for p, sup in spec["inputs"].items():
+            lines.append(f'    pin ("{p}") {{\n      direction : input;\n      related_power_pin : "{sup}";\n'
+                         f'      related_ground_pin : "VGND";\n    }}\n')
+        for o, sup in spec["outputs"].items():
+            lines.append(f'    pin ("{o}") {{\n      direction : output;\n      function : "{vfunc(spec, o)}";\n'
+                         f'      related_power_pin : "{sup}";\n      related_ground_pin : "VGND";\n'
+                         f'      power_down_function : "!{sup} + VGND";\n    }}\n')
+        lines.append("  }\n")
+        return "".join(lines)
     leak = d["leakage"]
     total = [sum(v for k, v in st.items() if k != "state") for st in leak]
     lines.append(f"    cell_leakage_power : {fmt(sum(total) / len(total))};\n")
