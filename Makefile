@@ -1,7 +1,7 @@
 # Vuscel: SKY130 low-voltage level-shifter library.  `make` builds and signs off every cell;
 # `make test` is the full CI check.  Build output goes to build/.
 PHYSICAL := tap decap fill_1 fill_2 fill_4
-LOGIC    := scldly_1
+LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 scldly_1
 CELLS    := $(PHYSICAL) $(LOGIC)
 LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
@@ -56,7 +56,7 @@ kit: venv
 # CI: rebuild every cell and the Liberty from source (nothing cached), then pytest checks the
 # results and runs the damage tests and blocks.
 test: venv
-	rm -rf build/*/signoff.json build/*/rc build/char build/lib build/blocks build/damage
+	rm -rf $(foreach c,$(CELLS),build/$(c)/signoff.json build/$(c)/rc) build/char build/lib build/blocks build/damage
 	$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS)
 	$(MAKE) --no-print-directory liberty-build
 	$(PY) -m pytest -n $(JOBS) -q tests

@@ -12,6 +12,7 @@ from pathlib import Path
 from template import template as T
 
 EPS = 1e-4
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 
 
 def parse_lef(text):
@@ -70,6 +71,8 @@ def check_macro(name, m):
         if not any(r[0] == "met2" and abs(r[2] - lo) < EPS and abs(r[4] - hi) < EPS for r in rects):
             errs.append(f"{name}: VDDL is not a met2 pin on its track y={lo:.3f}..{hi:.3f}")
         for r in rects:
+            if r[0] not in METALS:     # the VDDL n-well island is listed under the pin too
+                continue
             for net, y in T.RAILS:
                 a, b = rail_span(y)
                 if r[2] < b - EPS and r[4] > a + EPS:

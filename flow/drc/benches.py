@@ -65,11 +65,13 @@ def abutment(cell, width, tap_w):
     tapk, inv = "sky130_fd_sc_hd__tapvpwrvgnd_1", KIT["sky130_fd_sc_hd__inv_1"]
     b.place(tapk, KIT[tapk], KIT_H, 0, -KIT_H, "MX")
     b.place(tapk, KIT[tapk], KIT_H, 0, 2 * T.CELL_H, "R0")
-    xk = KIT[tapk]
+    xk, n = KIT[tapk], 0
     while xk + inv <= x + tap_w + 1e-6:
-        b.place("sky130_fd_sc_hd__inv_1", inv, KIT_H, xk, -KIT_H, "MX")
-        b.place("sky130_fd_sc_hd__inv_1", inv, KIT_H, xk, 2 * T.CELL_H, "R0")
-        xk += inv
+        kit = tapk if n % 6 == 5 else "sky130_fd_sc_hd__inv_1"   # a kit tap every ~8 um (LU rules)
+        b.place(kit, KIT[kit], KIT_H, xk, -KIT_H, "MX")
+        b.place(kit, KIT[kit], KIT_H, xk, 2 * T.CELL_H, "R0")
+        xk += KIT[kit]
+        n += 1
     return b
 
 
