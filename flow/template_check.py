@@ -2,7 +2,7 @@
 
 Checks: height 5.44, width a multiple of 0.46, the Vuscel SITE; VGND on both outer met1 rails and
 VPWR on the middle one; VDDL (where present) a met2 pin on its track, overlapping no rail; signal
-pins on li1; any VDDL n-well island inside its keep-in and at least 1.27 um from every VPWR n-well.
+pins on li1; li1 near the side edges only in the rail strips; any VDDL n-well island inside its keep-in and at least 1.27 um from every VPWR n-well.
 usage: python -m flow.template_check CELL.lef [CELL.mag]...   (pairs by cell name)
 """
 import re
@@ -130,12 +130,25 @@ def check_wells(name, mag_text, width, has_vddl):
     return errs
 
 
+def check_edge_li(name, mag_text, width):
+    """li1 near the left/right edge only inside the rail strips (what a neighbour puts there)."""
+    errs = []
+    bands = [(y - T.LI_RAIL_W / 2, y + T.LI_RAIL_W / 2) for _, y in T.RAILS]
+    for r in mag_rects(mag_text, "locali"):
+        near = r[0] < T.EDGE_LI_KEEPOUT - EPS or r[2] > width - T.EDGE_LI_KEEPOUT + EPS
+        if near and not any(r[1] >= lo - EPS and r[3] <= hi + EPS for lo, hi in bands):
+            errs.append(f"{name}: li1 {r} within {T.EDGE_LI_KEEPOUT} um of the cell edge outside a rail strip")
+    return errs
+
+
 def check(lef_path, mag_path=None):
     errs = []
     for name, m in parse_lef(Path(lef_path).read_text()).items():
         errs += check_macro(name, m)
         if mag_path and m["size"]:
-            errs += check_wells(name, Path(mag_path).read_text(), m["size"][0], "VDDL" in m["pins"])
+            text = Path(mag_path).read_text()
+            errs += check_wells(name, text, m["size"][0], "VDDL" in m["pins"])
+            errs += check_edge_li(name, text, m["size"][0])
     return errs
 
 

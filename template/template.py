@@ -25,6 +25,11 @@ def rail_mcon_xs(width):
     return [round(RAIL_MCON_X0 + k * SITE_W, 3) for k in range(round(width / SITE_W))]
 
 
+# li1 closer than this to a left/right cell edge must lie inside a rail strip's y band (kit cells
+# keep their own li1 0.085 from the edge, and li1 spacing is 0.17)
+EDGE_LI_KEEPOUT = 0.085
+
+
 # VDDL: met2 bar across the cell.  Its centre sits on met3 track 0.34 + n*0.68 in both
 # orientations (R0: 1.02, MX: 5.44-1.02 = 4.42), so a pdngen met3 stripe reaches it either way.
 VDDL_Y = 1.02

@@ -38,3 +38,11 @@ def test_wrong_height_and_site_fail(tmp_path):
     bad.write_text(CASE.read_text().replace("BY 5.440", "BY 2.720").replace("SITE vuscel_dh", "SITE unithd"))
     errs = check(bad)
     assert any("height" in e for e in errs) and any("SITE" in e for e in errs), errs
+
+
+def test_li1_at_the_edge_outside_a_rail_strip_fails(tmp_path):
+    mag = (ROOT / "cells/isolo_1/isolo_1.mag").read_text()
+    bad = tmp_path / "isolo_1.mag"
+    bad.write_text(mag.replace("<< locali >>\n", "<< locali >>\nrect 0 600 40 640\n", 1))
+    errs = check(ROOT / "lib/lef/isolo_1.lef", bad)
+    assert any("within 0.085 um of the cell edge" in e for e in errs), errs

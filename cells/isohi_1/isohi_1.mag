@@ -75,8 +75,8 @@ rect 283 219 317 253
 << locali >>
 rect 0 -17 368 17
 rect 0 527 63 561
-rect 0 535 111 570
 rect 0 1071 368 1105
+rect 29 535 111 570
 rect 61 843 127 877
 rect 77 535 111 792
 rect 77 535 223 570

@@ -68,10 +68,11 @@ def build():
     L.rect("li1", snap(c0 - 0.085), 2.675, snap(c0 + 0.085), mp.li_span()[1])
     L.rect("li1", snap(c0 - 0.085), 2.675, snap(d1 + 0.085), 2.85)
     # rail contact at x = 0.23, clear of the X column; its li1 runs to the cell edge like the kit's
-    # VPWR li1 strip (what abuts there is VPWR li1 or nothing)
+    # VPWR li1 strip (what abuts there is VPWR li1 or nothing); nothing else comes within
+    # EDGE_LI_KEEPOUT of the edge
     xv = L.rail_contact(0, T.HALF_H)
     L.rect("li1", 0.0, snap(T.HALF_H - 0.085), snap(xv + 0.085), snap(T.HALF_H + 0.085))
-    L.rect("li1", 0.0, 2.675, snap(c0 + 0.085), 2.85)
+    L.rect("li1", snap(xv - 0.085), 2.675, snap(c0 + 0.085), 2.85)
 
     L.rail_contacts()
     pin(L, "A", c2, yg, 6, "input")

@@ -15,6 +15,7 @@ from pathlib import Path
 from flow.drc import klayout_drc
 from flow.lvs.lvs import verdict
 from flow.signoff import MAGICRC, xschem_netlist
+from template.template import VDDL_Y
 
 ROOT = Path(__file__).resolve().parents[2]
 FLOW = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -56,7 +57,7 @@ def run(block_dir):
     # place and route
     libs = " ".join(str(p) for p in sorted((ROOT / "lib").glob("vuscel__*.lib")))
     rc, log = sh(["openroad", "-threads", "4", "-no_init", "-exit", str(ROOT / "flow/pnr/pnr.tcl")],
-                 work / "pnr.log", {"BLOCK_DIR": str(block_dir), "OUT": str(work),
+                 work / "pnr.log", {"BLOCK_DIR": str(block_dir), "OUT": str(work), "VDDL_Y": str(VDDL_Y),
                                     "LIB_LEF": str(ROOT / "lib/vuscel.lef"), "LIBERTY": libs})
     drvs = re.search(r"DRT_DRVS (\d+)", log)
     dh = re.search(r"DH_PLACED (\d+) DH_ODD_ROW (\d+)", log)

@@ -61,13 +61,20 @@ set vddl [$block findNet VDDL]
 set swire [lindex [$vddl getSWires] 0]
 set via [[ord::get_db_tech] findVia M2M3_PR_R]
 set nvia 0
+set vddl_y [expr {round($env(VDDL_Y) * $dbu)}]
 foreach inst [$block getInsts] {
   set it [$inst findITerm VDDL]
   if {$it eq "NULL" || $it eq ""} continue
-  set box [[$it getBBox]]
-  set bb [$it getBBox]
-  set x [expr {([$bb xMin] + [$bb xMax]) / 2}]
-  set y [expr {([$bb yMin] + [$bb yMax]) / 2}]
+  # the VDDL bar sits at the template's VDDL_Y (mirrored in MX/R180 placements); the ITerm bbox
+  # would also cover the VDDL n-well listed under the pin, so it is not used
+  set m [$inst getMaster]
+  lassign [$inst getLocation] ix iy
+  set x [expr {$ix + [$m getWidth] / 2}]
+  if {[$inst getOrient] in {MX R180}} {
+    set y [expr {$iy + [$m getHeight] - $vddl_y}]
+  } else {
+    set y [expr {$iy + $vddl_y}]
+  }
   odb::dbSBox_create $swire $via $x $y STRIPE
   incr nvia
 }

@@ -79,7 +79,8 @@ MACRO isohi_1
         RECT 0.835 4.705 1.005 5.035 ;
         RECT 1.285 4.705 1.455 5.355 ;
         RECT 0.385 2.850 0.555 3.960 ;
-        RECT 0.000 2.675 1.115 2.850 ;
+        RECT 0.145 2.805 1.115 2.850 ;
+        RECT 0.000 2.675 1.115 2.805 ;
         RECT 0.000 2.635 0.315 2.675 ;
         RECT 0.945 1.480 1.115 2.675 ;
         RECT 1.285 1.345 1.455 3.960 ;
