@@ -68,4 +68,7 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["--kit"]:
         main([c for c in kit.KIT_CELLS if "lsbuf" in c], True)
     else:
-        main(sys.argv[1:], False)
+        # only cells with a VDDL pin depend on VDDL
+        from flow.characterize.run import spec_of
+        main([c for c in sys.argv[1:] if "VDDL" in {**spec_of(c)["inputs"], **spec_of(c)["outputs"]}.values()],
+             False)

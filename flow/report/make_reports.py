@@ -12,8 +12,10 @@ KIT_ISO = ["lpflow_inputiso0n_1", "lpflow_inputiso1p_1", "lpflow_isobufsrc_1"]
 NOTE = ("All numbers are measured: ngspice on the Magic R+C extracted netlist of our cells and on the kit's "
         "netlists (`sky130_fd_sc_hd.spice`) with the same bench (flow/characterize/logic_bench.py): input "
         "crossing at half of its own supply (VDDL/2 or VPWR/2), output at half of its own; energy per cycle "
-        "over one 0->1->0 input cycle; static current per input state (states in the order 0, 1 / 00, 01, 11, 10 "
-        "for the inputs as listed in the cell's bench). tt: 25 C; ss: -40 C; VPWR 1.80 V. 'fails' = the output "
+        "over one 0->1->0 input cycle; static current per input state = supply current averaged over the last "
+        "15 % of each 30 ns (tt) / 80 ns (ss) input state, so a slow node still settling shows up (the DC leakage "
+        "per state is in the Liberty files); states in the order 0, 1 / 00, 01, 11, 10 for the inputs as "
+        "listed in the cell's bench. n/m also marks a supply the cell does not have. tt: 25 C; ss: -40 C; VPWR 1.80 V. 'fails' = the output "
         "did not reach 10 %/90 % of its supply. n/m = not measured.")
 
 

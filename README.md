@@ -14,8 +14,25 @@ make test   # the full CI check (pytest); .ci/run calls exactly this
 ```
 
 `make -j$(nproc)` signs off cells in parallel. Other targets: `make cells`, `make <cell>`
-(e.g. `make decap`), `make template-check`, `make block`, `make report`; developer targets
-`make mags` (regenerate `cells/*/*.mag` from the generators) and `make lef` (commit Magic's LEFs).
+(e.g. `make decap`), `make template-check`, `make block`, `make report` (reports from measured
+data), `make liberty` (characterize and commit the Liberty files), `make vmin-cells` (minimum VDDL of
+each VDDL cell, 25 mV steps, tt and ss), `make vmin-kit` and `make kit` (the kit's lpflow cells on
+the same benches); developer targets `make mags` (regenerate `cells/*/*.mag` from the generators)
+and `make lef` (commit Magic's LEFs).
+
+## Cells
+
+| cell | what | status |
+|---|---|---|
+| tap, decap, fill_1/2/4 | double-height physical cells | signed off |
+| isolo_1, isohi_1 | isolation clamps, X = A & !ISO / X = A \| ISO, pfet_01v8_hvt clamps | signed off, in the Liberty |
+| lsdn_1, lsdn_2 | down-shifters VPWR -> VDDL, VDDL stage in its own n-well | signed off, in the Liberty |
+| scldly_1 | low-swing differential delay stage (0.54 V swing tt, 0.44 V ss) | signed off; in the Liberty without timing (low-swing inputs), measured by its bench |
+| lsup_scl_1/2/4, lsup_cc_1/2, lsup_mir_1, lsupiso_1 | up-shifters VDDL -> VPWR | schematics done (`cells/UPSHIFTERS_DESIGN.md`), layout in progress: not in `LOGIC` until signed off |
+
+Design notes: `cells/UPSHIFTERS_DESIGN.md`, `cells/CLAMPS_DOWNSHIFTERS_DESIGN.md`. Each signed-off
+logic cell's `bench.py` holds its SPEC (function, supplies of each pin) used by the sign-off bench,
+the characterizer and the Liberty writer.
 
 ## The tree
 
@@ -54,8 +71,24 @@ so they line up with kit cells in the rows above and below. Signal pins are on l
    the extracted netlist (32 fF); fill has no devices and four separate ports;
 6. Magic's LEF macro equals `lib/lef/<cell>.lef`; the template check (`flow/template_check.py`).
 
+## Liberty (`lib/vuscel__tt_025C_1v80_vddl0v50.lib`, `lib/vuscel__ss_n40C_1v80_vddl0v50.lib`)
+
+`flow/characterize` runs ngspice on each cell's Magic R+C netlist: 5 input slews x 5 loads for
+every arc (cell_rise/fall, rise/fall_transition, internal energy), leakage per input state and
+supply (DC), input capacitance. Input crossings at 50 % of the pin's own supply (VDDL/2 for VDDL
+pins), output at 50 % of its own; slews 20-80 %. One ngspice process per cell, arc and corner
+loads the models once and sweeps the grid with `alterparam`/`reset`. The writer declares
+`voltage_map` VPWR/VDDL/VGND, pg_pins (VPWR `std_cell_main_rail`), `related_power_pin` on every pin,
+level-shifter and isolation attributes, `power_down_function`. `make test` regenerates both files
+and requires them to equal the committed ones; OpenSTA must read them without a warning and time
+a netlist of our and kit cells; `flow/liberty/lint.py` checks the two-supply attributes OpenSTA
+ignores; one arc per cell is re-simulated at an off-grid point and must lie within 10 % of the table
+(and a Liberty with a delay halved must be caught).
+
 ## Blocks
 
+`blocks/allcells`: every signed-off logic cell among kit cells, with the VDDL grid; LVS matching
+proves each VDDL pin is reached by its via and stripe.
 `blocks/physical`: kit flops and gates with our tap, decap and fill cells; OpenROAD floorplan,
 placement (every double-height instance checked on an even unithd row), pdngen with a VDDL grid of
 its own (met3 stripes at 1.02/4.42 on a 5.44 pitch, met4 straps) and a met2-met3 via dropped on each
@@ -72,4 +105,18 @@ No substitutions so far.
 
 ## CI time
 
-`make test` on this 8-core machine: about 1.5 minutes wall (see `.ci/run`, which prints it).
+`make test` rebuilds every cell and the Liberty from source, then runs pytest (checks of those
+results, damage and fault tests, blocks). On this 8-core machine, while other jobs were running:
+about 6.5 minutes wall, 33 CPU-minutes (so roughly 20 minutes on 2 cores). `.ci/run` prints the
+wall time.
+
+## Deviations and open points
+
+- Up-shifters: at VDDL = 0.5 V an lvt nMOS gate is in deep subthreshold (tens of nA at ss/-40 C), so
+  the plain cross-coupled shifter and an SCL stage with only linear loads do not work; the designs
+  keep the paper's linear-region loads and add a pMOS current mirror (scl), head-current limiters
+  (cc), see `cells/UPSHIFTERS_DESIGN.md`. The scl tail gate is tied to VPWR (a VDDL-gated tail was
+  twice as slow); lsupiso_1 gates it with ISO.
+- lsdn_1/2 use hand-set implant hints around their VDDL island (both DRC decks clean).
+- The kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 do not switch at VDDL 0.5 V on our bench; their
+  minimum is 0.900 V (tt) and 0.975 V (ss).

@@ -1,13 +1,15 @@
 # Up-shifters
 
-All numbers are measured: ngspice on the Magic R+C extracted netlist of our cells and on the kit's netlists (`sky130_fd_sc_hd.spice`) with the same bench (flow/characterize/logic_bench.py): input crossing at half of its own supply (VDDL/2 or VPWR/2), output at half of its own; energy per cycle over one 0->1->0 input cycle; static current per input state (states in the order 0, 1 / 00, 01, 11, 10 for the inputs as listed in the cell's bench). tt: 25 C; ss: -40 C; VPWR 1.80 V. 'fails' = the output did not reach 10 %/90 % of its supply. n/m = not measured.
+All numbers are measured: ngspice on the Magic R+C extracted netlist of our cells and on the kit's netlists (`sky130_fd_sc_hd.spice`) with the same bench (flow/characterize/logic_bench.py): input crossing at half of its own supply (VDDL/2 or VPWR/2), output at half of its own; energy per cycle over one 0->1->0 input cycle; static current per input state = supply current averaged over the last 15 % of each 30 ns (tt) / 80 ns (ss) input state, so a slow node still settling shows up (the DC leakage per state is in the Liberty files); states in the order 0, 1 / 00, 01, 11, 10 for the inputs as listed in the cell's bench. n/m also marks a supply the cell does not have. tt: 25 C; ss: -40 C; VPWR 1.80 V. 'fails' = the output did not reach 10 %/90 % of its supply. n/m = not measured.
 
 | cell | area (um2) | corner | VDDL (V) | delay rise/fall 5 fF (ns) | delay rise/fall FO4 (ns) | energy/cycle VPWR / VDDL (fJ) | static VPWR per state (nA) | static VDDL per state (nA) | min VDDL (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| lsup_scl_1 | 30.03 | tt | 0.500 | 6.49 / 7.77 | 6.55 / 7.8 | 151 / 1.55 | 0.323/524 | 0.001/2.18 | n/m |
-| lsup_scl_1 | 30.03 | ss | 0.500 | 39.3 / 62.1 | 39.5 / 62.2 | 107 / 1.34 | 0.019/71.9 | 0.001/0.001 | n/m |
+| lsup_scl_1 | 30.03 | tt | 0.500 | 7.06 / 8.79 | 7.12 / 8.81 | 156 / 1.73 | 0.323/524 | 0.001/2.18 | n/m |
+| lsup_scl_1 | 30.03 | ss | 0.500 | 43.1 / 71.2 | 43.4 / 71.2 | 110 / 1.52 | 0.019/71.9 | 0.001/0.001 | n/m |
 | lsup_cc_1 | 47.55 | tt | 0.500 | 23.3 / 17.7 | 23.4 / 17.8 | 296 / 1.79 | 258/258 | 0.001/2.18 | n/m |
 | lsup_cc_1 | 47.55 | ss | 0.500 | 162 / 102 | 163 / 102 | 198 / 1.44 | 33.7/56.7 | 0.001/-0.213 | n/m |
+| lsup_mir_1 | 47.55 | tt | 0.500 | 7.52 / 10 | 7.58 / 10 | 112 / 1.55 | 0.096/12.1 | 0.001/2.16 | n/m |
+| lsup_mir_1 | 47.55 | ss | 0.500 | 67.4 / 59 | 67.7 / 59 | 103 / 1.29 | 0.017/3.45 | 0.001/-0.006 | n/m |
 | kit lpflow_lsbuf_lh_isowell_tap_1 | 35.03 | tt | 1.200 | 0.202 / 0.345 | 0.233 / 0.35 | 87.9 / 6.86 | 0.016/0.031 | 0.001/0.001 | 0.900 |
 | kit lpflow_lsbuf_lh_isowell_tap_1 | 35.03 | tt | 0.900 | 1.93 / 12.9 | 1.96 / 12.9 | 2.14e+03 / 3.87 | 0.016/0.042 | 0.001/0.001 | 0.900 |
 | kit lpflow_lsbuf_lh_isowell_tap_1 | 35.03 | tt | 0.500 | fails | fails | 9.54 | n/m | 0.016/177 ; 0.001/0.547 | 0.900 |
@@ -27,10 +29,11 @@ All numbers are measured: ngspice on the Magic R+C extracted netlist of our cell
 | kit lpflow_lsbuf_lh_isowell_tap_4 | 51.35 | ss | 0.975 | 0.385 / 63.4 | 0.39 / 63.4 | 6.42e+03 / 4.26 | 0.024/0.021 | 0.001/0.001 | 0.975 |
 | kit lpflow_lsbuf_lh_isowell_tap_4 | 51.35 | ss | 0.500 | fails | fails | 0.898 | n/m | 0.024/6.23 ; 0/0.002 | 0.975 |
 
-Not built yet (no sign-off data): lsup_scl_2, lsup_scl_4, lsup_cc_2, lsup_mir_1, lsupiso_1.
+Not built yet (no sign-off data): lsup_scl_2, lsup_scl_4, lsup_cc_2, lsupiso_1.
 
 
 ## Area of each _1 cell beside the kit's lsbuf_1 (35.03 um2)
 
 - lsup_scl_1: 30.03 um2 (0.86 x kit lsbuf_1)
 - lsup_cc_1: 47.55 um2 (1.36 x kit lsbuf_1)
+- lsup_mir_1: 47.55 um2 (1.36 x kit lsbuf_1)
