@@ -43,7 +43,7 @@ def arc_deck(spec, cell, netlist, corner, arc, points):
     supplies = [s for s in ("VPWR", "VDDL") if s in ports]
     vin = lv[spec["inputs"][inp]]
     vout = lv[spec["outputs"][o]]
-    W = spec.get("window_ns", {}).get(corner, WINDOW_NS[corner])
+    W = spec.get("window_ns", {}).get(corner, WINDOW_NS[corner] * spec.get("state_scale", 1))
     t1, t2 = 1.0, 1.0 + W
     lines = [f"* {cell} arc {inp}->{o} {corner}", models_line(corner), f".include {netlist}",
              ".param slew=0.1n cl=0.005p", ".param ramp='slew/0.6'"]
