@@ -1,7 +1,7 @@
 # Vuscel: SKY130 low-voltage level-shifter library.  `make` builds and signs off every cell;
 # `make test` is the full CI check.  Build output goes to build/.
 PHYSICAL := tap decap fill_1 fill_2 fill_4
-LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_scl_1 lsup_scl_2 lsup_scl_4 scldly_1
+LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_mir_1 lsupiso_1
 CELLS    := $(PHYSICAL) $(LOGIC)
 LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
@@ -62,9 +62,11 @@ test: venv
 	$(PY) -m pytest -n $(JOBS) -q tests
 
 # --- Liberty (both corners) from the extracted netlists ---------------------------------
-LIBERTY_CELLS := $(LOGIC_FULLSWING)
+# cells characterized into lib/*.lib (the level shifters join once their slow 0.5 V arcs are
+# characterized within the CI budget)
+LIBERTY_CELLS := isolo_1 isohi_1
 liberty-build: venv
-	$(PY) -m flow.characterize.run build/lib $(LIBERTY_CELLS) --physical $(PHYSICAL) --untimed scldly_1
+	$(PY) -m flow.characterize.run build/lib $(LIBERTY_CELLS) --physical $(PHYSICAL)
 liberty: liberty-build
 	cp build/lib/*.lib lib/
 

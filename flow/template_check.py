@@ -2,7 +2,7 @@
 
 Checks: height 5.44, width a multiple of 0.46, the Vuscel SITE; VGND on both outer met1 rails and
 VPWR on the middle one; VDDL (where present) a met2 pin on its track, overlapping no rail; signal
-pins on li1; li1 near the side edges only in the rail strips; any VDDL n-well island inside its keep-in and at least 1.27 um from every VPWR n-well.
+pins on li1; li1 near the side edges only in the rail strips; poly contacts off the side edges; any VDDL n-well island inside its keep-in and at least 1.27 um from every VPWR n-well.
 usage: python -m flow.template_check CELL.lef [CELL.mag]...   (pairs by cell name)
 """
 import re
@@ -121,8 +121,10 @@ def check_wells(name, mag_text, width, has_vddl):
     kx = T.vddl_nwell_keepin(width)
     for g in islands:
         for r in g:
-            if r[0] < kx[0] - EPS or r[2] > kx[1] + EPS:
-                errs.append(f"{name}: VDDL n-well {r} leaves its keep-in x={kx[0]:.2f}..{kx[1]:.2f}")
+            ky = T.vddl_nwell_keepin_y()
+            if r[0] < kx[0] - EPS or r[2] > kx[1] + EPS or r[1] < ky[0] - EPS or r[3] > ky[1] + EPS:
+                errs.append(f"{name}: VDDL n-well {r} leaves its keep-in x={kx[0]:.2f}..{kx[1]:.2f}, "
+                            f"y={ky[0]:.3f}..{ky[1]:.3f}")
             d = min((gap(r, s) for v in vpwr for s in v), default=99)
             if d < T.NWELL_DIFF_POT_SPACE - EPS:
                 errs.append(f"{name}: VDDL n-well {r} is {d:.3f} um from the VPWR n-well "
@@ -138,6 +140,9 @@ def check_edge_li(name, mag_text, width):
         near = r[0] < T.EDGE_LI_KEEPOUT - EPS or r[2] > width - T.EDGE_LI_KEEPOUT + EPS
         if near and not any(r[1] >= lo - EPS and r[3] <= hi + EPS for lo, hi in bands):
             errs.append(f"{name}: li1 {r} within {T.EDGE_LI_KEEPOUT} um of the cell edge outside a rail strip")
+    for r in mag_rects(mag_text, "polycont"):
+        if r[0] < T.EDGE_PC_KEEPOUT - EPS or r[2] > width - T.EDGE_PC_KEEPOUT + EPS:
+            errs.append(f"{name}: poly contact {r} within {T.EDGE_PC_KEEPOUT} um of the cell edge (NPC)")
     return errs
 
 

@@ -154,7 +154,7 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
     }
   }
   cell ("isohi_1") {
-    area : 10.0096;
+    area : 12.512;
     cell_leakage_power : 0.0107035;
     leakage_power () {
       value : 0.0125374;
@@ -167,7 +167,7 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
       related_pg_pin : "VPWR";
     }
     leakage_power () {
-      value : 0.00939297;
+      value : 0.00939298;
       when : "A&!ISO";
       related_pg_pin : "VPWR";
     }
@@ -199,7 +199,7 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002282;
+      capacitance : 0.002284;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : true;
@@ -226,41 +226,41 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0830728, 0.0962385, 0.129489, 0.20209, 0.401433", \
-          "0.125303, 0.138869, 0.172124, 0.244769, 0.444489", \
-          "0.173493, 0.189078, 0.223311, 0.295868, 0.495989", \
-          "0.201834, 0.222488, 0.261762, 0.335013, 0.534446", \
-          "0.145014, 0.175314, 0.23051, 0.314324, 0.514433");
+          "0.0831305, 0.0962912, 0.129538, 0.202135, 0.401476", \
+          "0.125376, 0.138943, 0.172191, 0.244834, 0.444552", \
+          "0.173606, 0.189189, 0.223423, 0.295982, 0.496099", \
+          "0.201996, 0.222656, 0.261937, 0.335194, 0.534623", \
+          "0.145257, 0.175567, 0.230785, 0.314612, 0.514724");
         }
         rise_transition ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0281235, 0.0440804, 0.0885976, 0.190862, 0.475672", \
-          "0.0311532, 0.0458233, 0.0893308, 0.190987, 0.475659", \
-          "0.0395158, 0.0525993, 0.0925902, 0.192132, 0.476359", \
-          "0.0556513, 0.0685955, 0.103263, 0.195575, 0.477093", \
-          "0.0854611, 0.103443, 0.138947, 0.216491, 0.482024");
+          "0.0281314, 0.0440719, 0.0885846, 0.190846, 0.475655", \
+          "0.0311611, 0.0458042, 0.0893205, 0.190971, 0.475642", \
+          "0.0394864, 0.0526048, 0.0925714, 0.192112, 0.476341", \
+          "0.0556528, 0.0685862, 0.103246, 0.195559, 0.477072", \
+          "0.085455, 0.103459, 0.138961, 0.216486, 0.482008");
         }
         cell_fall ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.126578, 0.137812, 0.16041, 0.199618, 0.290987", \
-          "0.188855, 0.200129, 0.222805, 0.262113, 0.353602", \
-          "0.314462, 0.328425, 0.354618, 0.396887, 0.491552", \
-          "0.494796, 0.513531, 0.547743, 0.597981, 0.697235", \
-          "0.846272, 0.871735, 0.918404, 0.986033, 1.10378");
+          "0.126675, 0.137906, 0.160515, 0.199734, 0.29111", \
+          "0.188942, 0.200222, 0.222904, 0.262223, 0.35372", \
+          "0.314599, 0.328557, 0.35477, 0.397047, 0.491724", \
+          "0.494999, 0.51374, 0.547958, 0.598217, 0.697493", \
+          "0.846554, 0.872026, 0.918724, 0.986376, 1.10416");
         }
         fall_transition ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0269228, 0.0346492, 0.0532511, 0.0920647, 0.199812", \
-          "0.0265151, 0.0350425, 0.053759, 0.0923645, 0.199942", \
-          "0.0378569, 0.0457847, 0.0627101, 0.0992343, 0.205082", \
-          "0.0543985, 0.0644143, 0.0831471, 0.11636, 0.213464", \
-          "0.0813895, 0.0949423, 0.119512, 0.157234, 0.243263");
+          "0.0269324, 0.0346473, 0.0532505, 0.0920666, 0.19981", \
+          "0.0265072, 0.0350539, 0.0537668, 0.0923728, 0.199944", \
+          "0.0378212, 0.0457777, 0.0627089, 0.0992693, 0.205088", \
+          "0.0543698, 0.0644187, 0.0831488, 0.116375, 0.213489", \
+          "0.0813773, 0.0949521, 0.119517, 0.157277, 0.243302");
         }
       }
       internal_power () {
@@ -269,21 +269,21 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.00765889, 0.00785731, 0.00811962, 0.00834498, 0.00848178", \
-          "0.00717291, 0.00724901, 0.00743292, 0.00766458, 0.0078948", \
-          "0.00712449, 0.00716922, 0.00730008, 0.0074853, 0.00773316", \
-          "0.00807604, 0.0080815, 0.00814302, 0.00826398, 0.00847998", \
-          "0.0118786, 0.0118256, 0.0117832, 0.0117952, 0.0119086");
+          "0.00773977, 0.00793858, 0.00820044, 0.00842508, 0.00856152", \
+          "0.00725393, 0.00732983, 0.00751392, 0.00774522, 0.00797526", \
+          "0.00720421, 0.00724905, 0.00738, 0.00756522, 0.0078129", \
+          "0.00815513, 0.00816062, 0.00822222, 0.00834318, 0.008559", \
+          "0.011957, 0.0119039, 0.0118615, 0.0118735, 0.0119867");
         }
         fall_power ("pwr_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0137102, 0.013881, 0.0141196, 0.0143031, 0.0144189", \
-          "0.0135009, 0.0136092, 0.0138285, 0.0140455, 0.0142147", \
-          "0.0137181, 0.0137649, 0.0139185, 0.0141298, 0.0143541", \
-          "0.0147607, 0.0147543, 0.0148165, 0.0149744, 0.0152037", \
-          "0.0184529, 0.0183283, 0.0182536, 0.0183001, 0.0184687");
+          "0.013646, 0.0138167, 0.0140546, 0.014238, 0.014354", \
+          "0.0134362, 0.013544, 0.0137633, 0.0139802, 0.0141495", \
+          "0.0136528, 0.0136991, 0.0138531, 0.0140642, 0.0142883", \
+          "0.0146945, 0.0146884, 0.0147507, 0.0149084, 0.0151378", \
+          "0.0183859, 0.0182615, 0.018187, 0.0182335, 0.0184021");
         }
       }
       timing () {
@@ -294,41 +294,41 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0909962, 0.104274, 0.137548, 0.210352, 0.410001", \
-          "0.139034, 0.152565, 0.185783, 0.258483, 0.458405", \
-          "0.199917, 0.214989, 0.248982, 0.321631, 0.521839", \
-          "0.247068, 0.266282, 0.303889, 0.376883, 0.576565", \
-          "0.223327, 0.250827, 0.301218, 0.380846, 0.580292");
+          "0.0910599, 0.104332, 0.137602, 0.210401, 0.410047", \
+          "0.139109, 0.152632, 0.185846, 0.258543, 0.458463", \
+          "0.200017, 0.215094, 0.249085, 0.321731, 0.521937", \
+          "0.247207, 0.266428, 0.304046, 0.377044, 0.576725", \
+          "0.223535, 0.251054, 0.301463, 0.381103, 0.580552");
         }
         rise_transition ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0282276, 0.044614, 0.0889678, 0.191214, 0.475976", \
-          "0.030852, 0.0458454, 0.0895575, 0.191296, 0.475987", \
-          "0.0378463, 0.0514267, 0.0921292, 0.19228, 0.476557", \
-          "0.0513716, 0.064248, 0.100022, 0.194704, 0.477249", \
-          "0.0761845, 0.0929902, 0.127441, 0.208797, 0.48017");
+          "0.0282098, 0.0446018, 0.0889554, 0.191198, 0.475959", \
+          "0.030836, 0.0458363, 0.0895412, 0.191279, 0.475969", \
+          "0.0378474, 0.0514171, 0.0921203, 0.192262, 0.476538", \
+          "0.0513613, 0.0642567, 0.100037, 0.194695, 0.477232", \
+          "0.0761804, 0.0930009, 0.127444, 0.208805, 0.480148");
         }
         cell_fall ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.142777, 0.154057, 0.176764, 0.215926, 0.30727", \
-          "0.200997, 0.212244, 0.234858, 0.274149, 0.365586", \
-          "0.31974, 0.33296, 0.358678, 0.401301, 0.495652", \
-          "0.500464, 0.517579, 0.549944, 0.600293, 0.701815", \
-          "0.859738, 0.8829, 0.926556, 0.993242, 1.11494");
+          "0.142854, 0.154142, 0.176856, 0.216029, 0.30738", \
+          "0.20108, 0.212324, 0.234949, 0.274251, 0.365695", \
+          "0.319845, 0.333075, 0.358799, 0.401433, 0.495792", \
+          "0.500632, 0.517751, 0.55013, 0.600492, 0.702026", \
+          "0.860006, 0.88317, 0.926847, 0.993546, 1.11527");
         }
         fall_transition ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0263925, 0.0346441, 0.0534672, 0.0922188, 0.199926", \
-          "0.0271467, 0.0349596, 0.0535244, 0.0922109, 0.199862", \
-          "0.0333313, 0.0421283, 0.0609067, 0.0989672, 0.203988", \
-          "0.0470511, 0.057026, 0.0776765, 0.115307, 0.215077", \
-          "0.0708417, 0.0839348, 0.110202, 0.153177, 0.247567");
+          "0.0263806, 0.0346371, 0.0534774, 0.09223, 0.199929", \
+          "0.0271597, 0.034959, 0.0535253, 0.0922142, 0.199861", \
+          "0.0333118, 0.0421186, 0.0609293, 0.0989768, 0.20399", \
+          "0.0470057, 0.0570282, 0.0776795, 0.115311, 0.215089", \
+          "0.0708167, 0.083937, 0.110219, 0.153179, 0.247599");
         }
       }
       internal_power () {
@@ -337,21 +337,21 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.00919186, 0.00933466, 0.00957654, 0.00979596, 0.00995688", \
-          "0.00878593, 0.00885445, 0.00903348, 0.00924768, 0.00947448", \
-          "0.0087664, 0.00882758, 0.00894816, 0.00912042, 0.00935712", \
-          "0.00958853, 0.00960313, 0.00965898, 0.00977742, 0.00998226", \
-          "0.0129049, 0.0128664, 0.0128444, 0.0128718, 0.0129917");
+          "0.00927995, 0.00942277, 0.00966474, 0.00988362, 0.010044", \
+          "0.00887371, 0.00894244, 0.00912132, 0.00933552, 0.00956214", \
+          "0.00885321, 0.00891486, 0.00903546, 0.00920754, 0.00944424", \
+          "0.00967516, 0.00968971, 0.00974538, 0.00986382, 0.0100688", \
+          "0.0129908, 0.0129523, 0.0129303, 0.0129577, 0.0130774");
         }
         fall_power ("pwr_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0158019, 0.0159479, 0.0161986, 0.0163931, 0.0165033", \
-          "0.0156398, 0.0157984, 0.0160214, 0.0162297, 0.0163719", \
-          "0.015568, 0.0156247, 0.0158085, 0.0160412, 0.0162473", \
-          "0.0159164, 0.0159427, 0.0160406, 0.0162229, 0.0164575", \
-          "0.0185929, 0.0185141, 0.0184939, 0.0185771, 0.0187695");
+          "0.0157296, 0.0158753, 0.0161254, 0.0163204, 0.0164307", \
+          "0.0155673, 0.0157261, 0.0159488, 0.0161569, 0.0162991", \
+          "0.0154963, 0.0155522, 0.0157355, 0.0159682, 0.0161745", \
+          "0.0158428, 0.0158697, 0.0159677, 0.01615, 0.0163846", \
+          "0.0185189, 0.0184399, 0.0184203, 0.0185036, 0.0186959");
         }
       }
     }
@@ -557,326 +557,6 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
           "0.00501934, 0.00471541, 0.00412321, 0.0033413, 0.00243351");
         }
       }
-    }
-  }
-  cell ("lsdn_1") {
-    area : 30.0288;
-    cell_leakage_power : 0.227657;
-    leakage_power () {
-      value : -0;
-      when : "!A";
-      related_pg_pin : "VPWR";
-    }
-    leakage_power () {
-      value : 0.453707;
-      when : "!A";
-      related_pg_pin : "VDDL";
-    }
-    leakage_power () {
-      value : -0;
-      when : "A";
-      related_pg_pin : "VPWR";
-    }
-    leakage_power () {
-      value : 0.00160572;
-      when : "A";
-      related_pg_pin : "VDDL";
-    }
-    is_level_shifter : true;
-    level_shifter_type : HL;
-    input_voltage_range (1.8, 1.8);
-    output_voltage_range (0.5, 0.5);
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      std_cell_main_rail : true;
-      related_bias_pin : "VPB";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VDDL") {
-      pg_type : "primary_power";
-      voltage_name : "VDDL";
-    }
-    pin ("A") {
-      direction : input;
-      capacitance : 0.003891;
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      level_shifter_data_pin : true;
-      input_signal_level : "VPWR";
-    }
-    pin ("X") {
-      direction : output;
-      function : "(A)";
-      related_power_pin : "VDDL";
-      related_ground_pin : "VGND";
-      power_down_function : "!VDDL + VGND";
-      max_capacitance : 0.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.838572, 1.01156, 1.46622, 2.48209, 5.29833", \
-          "0.87588, 1.04988, 1.50415, 2.51804, 5.33194", \
-          "0.889425, 1.06762, 1.52576, 2.53982, 5.35113", \
-          "0.821877, 1.0053, 1.4732, 2.49267, 5.30471", \
-          "0.493137, 0.678346, 1.15099, 2.18172, 5.00388");
-        }
-        rise_transition ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.636473, 0.885367, 1.5494, 3.04384, 7.19532", \
-          "0.63645, 0.885368, 1.5494, 3.04383, 7.19532", \
-          "0.636448, 0.885354, 1.54939, 3.04383, 7.19532", \
-          "0.641073, 0.89102, 1.55329, 3.0451, 7.19532", \
-          "0.644766, 0.892951, 1.55638, 3.05127, 7.19909");
-        }
-        cell_fall ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "3.01364, 3.4873, 4.65673, 7.20502, 14.2313", \
-          "3.11004, 3.58368, 4.75325, 7.30133, 14.3275", \
-          "3.39849, 3.87309, 5.04404, 7.59241, 14.6175", \
-          "4.05571, 4.53088, 5.7051, 8.25647, 15.2822", \
-          "5.87761, 6.35128, 7.53302, 10.0968, 17.1317");
-        }
-        fall_transition ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "1.5517, 2.08353, 3.50344, 6.69831, 15.5688", \
-          "1.5517, 2.08354, 3.50344, 6.69834, 15.5689", \
-          "1.5517, 2.08353, 3.50344, 6.69834, 15.5689", \
-          "1.55176, 2.08357, 3.50344, 6.69834, 15.5689", \
-          "1.55212, 2.08378, 3.50348, 6.69834, 15.5689");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power ("pwr_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "-0.000428179, -0.000430249, -0.000434032, -0.000437784, -0.000440736", \
-          "-0.000431198, -0.000432385, -0.000437574, -0.000444258, -0.000450504", \
-          "-0.000444129, -0.000440176, -0.000440661, -0.000447418, -0.000457075", \
-          "-0.000481862, -0.000471741, -0.000462289, -0.000461844, -0.000470515", \
-          "-0.000546688, -0.000533689, -0.000516329, -0.000504526, -0.000503011");
-        }
-        fall_power ("pwr_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.004188, 0.00421136, 0.00423124, 0.00423976, 0.00424107", \
-          "0.00414152, 0.00416296, 0.0041813, 0.00418866, 0.00418918", \
-          "0.00411595, 0.00413752, 0.00415603, 0.00416314, 0.004163", \
-          "0.00409858, 0.00412028, 0.00414016, 0.00414852, 0.0041486", \
-          "0.00407329, 0.00409406, 0.00411712, 0.00413108, 0.00413531");
-        }
-      }
-    }
-  }
-  cell ("lsdn_2") {
-    area : 30.0288;
-    cell_leakage_power : 0.333207;
-    leakage_power () {
-      value : -0;
-      when : "!A";
-      related_pg_pin : "VPWR";
-    }
-    leakage_power () {
-      value : 0.66413;
-      when : "!A";
-      related_pg_pin : "VDDL";
-    }
-    leakage_power () {
-      value : -0;
-      when : "A";
-      related_pg_pin : "VPWR";
-    }
-    leakage_power () {
-      value : 0.00228328;
-      when : "A";
-      related_pg_pin : "VDDL";
-    }
-    is_level_shifter : true;
-    level_shifter_type : HL;
-    input_voltage_range (1.8, 1.8);
-    output_voltage_range (0.5, 0.5);
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      std_cell_main_rail : true;
-      related_bias_pin : "VPB";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VDDL") {
-      pg_type : "primary_power";
-      voltage_name : "VDDL";
-    }
-    pin ("A") {
-      direction : input;
-      capacitance : 0.003891;
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      level_shifter_data_pin : true;
-      input_signal_level : "VPWR";
-    }
-    pin ("X") {
-      direction : output;
-      function : "(A)";
-      related_power_pin : "VDDL";
-      related_ground_pin : "VGND";
-      power_down_function : "!VDDL + VGND";
-      max_capacitance : 0.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.80067, 0.917149, 1.22327, 1.90572, 3.79455", \
-          "0.838708, 0.9564, 1.26323, 1.94501, 3.83236", \
-          "0.862175, 0.982989, 1.29374, 1.97713, 3.86337", \
-          "0.814902, 0.939337, 1.25804, 1.94731, 3.8357", \
-          "0.530102, 0.655915, 0.977503, 1.67532, 3.57574");
-        }
-        rise_transition ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.571154, 0.737916, 1.18295, 2.18476, 4.96806", \
-          "0.571156, 0.737903, 1.18295, 2.18475, 4.96806", \
-          "0.571157, 0.737909, 1.18294, 2.18475, 4.96806", \
-          "0.576305, 0.744548, 1.18782, 2.18735, 4.96806", \
-          "0.581615, 0.747425, 1.19134, 2.19288, 4.97385");
-        }
-        cell_fall ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "3.1898, 3.52494, 4.33944, 6.06636, 10.7678", \
-          "3.28416, 3.619, 4.43333, 6.16009, 10.8613", \
-          "3.57087, 3.90597, 4.72116, 6.44866, 11.1495", \
-          "4.22947, 4.56427, 5.38057, 7.11049, 11.8127", \
-          "6.06116, 6.39274, 7.20955, 8.94705, 13.6586");
-        }
-        fall_transition ("del_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "1.46374, 1.81765, 2.76314, 4.89312, 10.8096", \
-          "1.46374, 1.81764, 2.76313, 4.89312, 10.8096", \
-          "1.46375, 1.81764, 2.76312, 4.89312, 10.8096", \
-          "1.46383, 1.8177, 2.76314, 4.89312, 10.8096", \
-          "1.46437, 1.81818, 2.76336, 4.89314, 10.8096");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power ("pwr_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.000122333, 0.000121747, 0.000119291, 0.000116162, 0.000112593", \
-          "0.00012008, 0.000120703, 0.000118252, 0.000112759, 0.000106123", \
-          "0.000105599, 0.00011222, 0.000116428, 0.000113135, 0.000103782", \
-          "6.58499e-05, 7.79603e-05, 9.35408e-05, 0.000100971, 9.59894e-05", \
-          "-5.19371e-06, 1.02537e-05, 3.41997e-05, 5.49392e-05, 6.6535e-05");
-        }
-        fall_power ("pwr_5x5") {
-          index_1("0.05, 0.2, 0.6, 1.5, 4");
-          index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
-          values( \
-          "0.00488504, 0.00491622, 0.00495386, 0.00497696, 0.00498687", \
-          "0.00483224, 0.00486193, 0.0048977, 0.00491936, 0.00492817", \
-          "0.00480226, 0.00483181, 0.00486761, 0.00488929, 0.00489745", \
-          "0.00478295, 0.00481219, 0.00484859, 0.00487176, 0.0048808", \
-          "0.00475684, 0.00478371, 0.00481998, 0.00484799, 0.00486332");
-        }
-      }
-    }
-  }
-  cell ("scldly_1") {
-    area : 20.0192;
-    /* low-swing differential inputs: no NLDM timing here; its delay, swing and current are measured by cells/scldly_1/bench.py and reported in reports/clamps_and_downshifters.md */
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      std_cell_main_rail : true;
-      related_bias_pin : "VPB";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pin ("A") {
-      direction : input;
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-    }
-    pin ("A_N") {
-      direction : input;
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-    }
-    pin ("X") {
-      direction : output;
-      function : "(A&!A_N)|(A&A_N)";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      power_down_function : "!VPWR + VGND";
-    }
-    pin ("X_N") {
-      direction : output;
-      function : "(!A&!A_N)|(!A&A_N)";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      power_down_function : "!VPWR + VGND";
     }
   }
   cell ("tap") {

@@ -81,17 +81,20 @@ def lsdn_cell(name, width, wp1, wp2, mn2_nf, mn2_w=0.42, vpb=(0.0, 0.65), xn0=0.
     Constraints that shape it: the cell stays <= 5.52 um wide (the abutment bench's kit rows have a
     tap at their left end only, LU.3 fails beyond), the VDDL n-well island overlaps no rail band in
     y (Magic's LEF lists the island under the VDDL pin and the template check rejects any VDDL
-    shape over a rail), it keeps 1.27 um from the VPB n-well piece at the left edge and 1.46 um
+    shape over a rail; the island itself is n-well, not metal, and may pass under the VPWR rail), it
+    stays inside the template's y keep-in 0.635..4.805 (two islands facing across a shared VGND rail),
+    it keeps 1.27 um from the VPB n-well piece at the left edge and 1.46 um
     from the right edge; signal pins must come out on li1, so X is wired on li1 only.
 
-    Island (x 1.92..4.03, y 0.24..2.48): one pfet_01v8_lvt strip AN | A (MP1) | VDDL | AN (MP2) | X,
-    L = 0.35, both devices topped at 2.30.  MP1 reaches down into the bottom band, where the cell's
-    implant hints put PSDM instead of NSDM over the strip's left part (x 1.975..3.175, y 0.19..1.355);
-    MP2 starts at 1.14 (Magic's own psdm, 0.125 around it, meets the NSDM band at 1.015), over the
-    island's n-tap, which sits in the NSDM band under the X column and is tied by li1 to the VDDL
-    column; that column drops to a via stack on the VDDL bar.
-    Bottom band: MN1 (A, L = 0.15) left of the island, its A contact over its VGND column; a poly
-    bar under MN1 and the strip joins its gate to MP1's; MN1's drain reaches the AN column on li1.
+    Island (x 1.92..4.03, y 0.635..ptop + 0.18): one pfet_01v8_lvt strip AN | A (MP1) | VDDL |
+    AN (MP2) | X, L = 0.35, both devices topped at ptop = max(2.30, 0.815 + W(MP1)) (2.695 for
+    W = 1.88: the island then passes under the VPWR rail).  MP1 starts at 0.815 in the bottom band,
+    where the cell's implant hints put PSDM instead of NSDM over the strip's left part; the island's
+    n-tap (0.815..1.23, its NSDM meeting the PSDM band at 1.355) sits under the X column, tied by li1
+    to the VDDL column, which drops to a via stack on the VDDL bar; MP2 starts >= 0.27 above the tap.
+    Bottom band: MN1 (A, L = 0.15, y 0.415..0.835) left of the island, its A contact over its VGND
+    column; a poly bar at y 0.19..0.34 under MN1 and the strip joins its gate to MP1's (MP1's gate
+    runs down to it); MN1's drain reaches the AN column on li1.
     Top band: MN2 (AN, L = 0.5, mn2_nf fingers of mn2_w, X on the columns of parity x_par) with a
     poly strap below it; MP2's gate runs up into the strap and is contacted above the rail, where
     the AN column arrives.  MN2's X columns drop to an li1 track that the strip's X column climbs to.
@@ -107,16 +110,21 @@ def lsdn_cell(name, width, wp1, wp2, mn2_nf, mn2_w=0.42, vpb=(0.0, 0.65), xn0=0.
     L.vddl_pin()
     sd, lp = 0.35, 0.35
     x0 = snap(vpb[1] + T.NWELL_DIFF_POT_SPACE + 0.18)
-    ptop = snap(T.HALF_H - T.RAIL_W / 2 - 0.18)                 # 2.30: island top on the rail edge
-    yp2 = snap(T.NSDM_Y[0][1] + 0.125)                          # 1.14
+    ky = T.vddl_nwell_keepin_y()                                # island keep-in y 0.635..4.805
+    ybot = snap(ky[0] + 0.18)                                   # 0.815: lowest pdiff / n-tap edge
+    ptop = max(snap(T.HALF_H - T.RAIL_W / 2 - 0.18), snap(ybot + wp1))   # MP1 from ybot up
+    # n-tap under the X column: from ybot up to 0.125 below the PSDM band (its own NSDM ends there)
+    tap = (ybot, snap(T.PSDM_Y[0][0] - 0.125))                  # 0.815..1.23
+    assert tap[1] - tap[0] >= 0.41 - 1e-9                       # licon 0.17 + 2 x 0.12 in tap
+    yp2 = snap(tap[1] + 0.27)                                   # MP2 clear of the n-tap
     spans = [(snap(ptop - wp1), ptop), (snap(ptop - wp2), ptop)]
-    assert spans[1][0] >= yp2 - 1e-9
+    assert spans[0][0] >= ybot - 1e-9 and spans[1][0] >= yp2 - 1e-9
     cx, gx, li = pfet_strip(L, x0, sd, lp, spans)
     c_an, c_vddl, c_x = cx
     g_a, g_an = gx
-    ybot = min(spans[0][0], yp2)
     isl = (snap(x0 - 0.18), snap(cx[-1] + sd / 2 + 0.18))
-    assert ybot - 0.18 >= T.RAIL_W / 2 - 1e-9
+    # one island rectangle y 0.635..ptop+0.18 (it may pass under the VPWR met1 rail: only metal
+    # VDDL shapes must stay off the rails); it holds the strip and the n-tap
     L.vddl_nwell(isl[0], isl[1], snap(ybot - 0.18), snap(ptop + 0.18))
     # implant hints: PSDM replaces NSDM over the strip's left part in the bottom band
     psd = (snap(x0 - 0.125), snap(x0 + 2 * sd + lp - 0.1 + 0.125), 0.19)
@@ -132,16 +140,12 @@ def lsdn_cell(name, width, wp1, wp2, mn2_nf, mn2_w=0.42, vpb=(0.0, 0.65), xn0=0.
     else:
         L.implant_hints(nsdm=T.NSDM_Y, psdm=T.PSDM_Y)
 
-    # n-tap in an island extension under the X column (NSDM band), tied to the VDDL column
-    tap = (snap(yp2 - 0.27 - 0.43), snap(yp2 - 0.27))
+    # n-tap in the island under the X column, tied to the VDDL column
     ytc = snap((tap[0] + tap[1]) / 2)
     L.rect("ntap", snap(c_x - 0.085), tap[0], snap(c_x + 0.085), tap[1])
     L.contact("nsc", c_x, ytc)
     assert c_x - 0.085 - 0.125 >= psd[1] - 1e-9
-    ext = (snap(min(isl[1] - 0.84, c_x - 0.265)), isl[1])
-    L.vddl_nwell(ext[0], ext[1], snap(tap[0] - 0.18), snap(yp2 - 0.18))
-    assert tap[0] - 0.18 >= T.RAIL_W / 2 - 1e-9
-    L.rect("li1", snap(c_x - 0.085), snap(tap[0] + 0.05), snap(c_x + 0.085), snap(tap[1] - 0.05))
+    L.rect("li1", snap(c_x - 0.085), tap[0], snap(c_x + 0.085), tap[1])
     L.rect("li1", snap(c_vddl - 0.085), snap(ytc - 0.085), snap(c_x + 0.085), snap(ytc + 0.085))
     # VDDL column down to a via stack on the bar
     L.rect("li1", snap(c_vddl - 0.085), snap(ytc - 0.085), snap(c_vddl + 0.085), li[1][1])
@@ -150,9 +154,9 @@ def lsdn_cell(name, width, wp1, wp2, mn2_nf, mn2_w=0.42, vpb=(0.0, 0.65), xn0=0.
 
     # MN1 in the bottom band left of the island: VGND | A | AN
     xn1 = snap(isl[0] - 0.34 - 0.75)
-    yb = (snap(spans[0][0] - 0.13 - 0.15 + 0.005), snap(spans[0][0] - 0.13 + 0.005))   # A bar
-    yb = (min(yb[0], snap(yp2 - 0.225)), min(yb[1], snap(yp2 - 0.075)))
-    y1 = snap(max(0.36, yb[1] + 0.075)) if spans[0][0] < yp2 else 0.36
+    yb = (0.19, 0.34)                                           # A bar under MN1 and the strip
+    y1 = snap(yb[1] + 0.075)
+    assert y1 + 0.42 <= T.NSDM_Y[0][1] - 0.125 + 1e-9
     mn1 = fet(L, "nfet_lvt", xn1, y1, 0.42, 0.15, strap=None)
     n_vgnd, n_an = mn1.sd_x
     xg1 = mn1.gate_x[0]
@@ -165,9 +169,10 @@ def lsdn_cell(name, width, wp1, wp2, mn2_nf, mn2_w=0.42, vpb=(0.0, 0.65), xn0=0.
     L.rect("li1", snap(n_vgnd - 0.085), 0.0, snap(n_vgnd + 0.085), mn1.li_span()[1])
     if spans[0][0] < yp2:
         # bar under MN1 and the strip, into MN1's and MP1's bottom end-caps
-        assert yb[1] <= mn1.y0 - 0.075 + 1e-9 and yb[1] >= spans[0][0] - 0.13 - 1e-9
+        assert yb[1] <= mn1.y0 - 0.075 + 1e-9
         L.rect("poly", snap(xg1 - 0.075), yb[0], snap(g_a + lp / 2), yb[1])
         L.rect("poly", snap(xg1 - 0.075), yb[1], snap(xg1 + 0.075), mn1.y0)
+        L.rect("poly", snap(g_a - lp / 2), yb[1], snap(g_a + lp / 2), snap(spans[0][0] - 0.13))
     else:
         # bar between MN1 and the strip
         assert yb[0] >= mn1.y1 + 0.075 - 1e-9

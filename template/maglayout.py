@@ -89,9 +89,12 @@ class Layout:
     def vddl_nwell(self, x1, x2, y1=None, y2=None):
         """A VDDL n-well island; it must stay inside the template's keep-in."""
         k = T.vddl_nwell_keepin(self.width)
-        if x1 < k[0] - 1e-9 or x2 > k[1] + 1e-9:
-            raise ValueError(f"VDDL n-well x={x1}..{x2} leaves the keep-in {k}")
-        self.rect("nwell", x1, T.NWELL_Y[0] if y1 is None else y1, x2, T.NWELL_Y[1] if y2 is None else y2)
+        y1 = T.NWELL_Y[0] if y1 is None else y1
+        y2 = T.NWELL_Y[1] if y2 is None else y2
+        ky = T.vddl_nwell_keepin_y()
+        if x1 < k[0] - 1e-9 or x2 > k[1] + 1e-9 or y1 < ky[0] - 1e-9 or y2 > ky[1] + 1e-9:
+            raise ValueError(f"VDDL n-well {x1},{y1}..{x2},{y2} leaves the keep-in x={k}, y={ky}")
+        self.rect("nwell", x1, y1, x2, y2)
 
     def vddl_pin(self, index=5):
         y, h = T.VDDL_Y, T.VDDL_W / 2

@@ -3,9 +3,17 @@
 The three cells share everything except the output stage (MOP, MON/MON2), drawn by out_stage()
 from the sizes each cell's layout.py passes.
 
-Width 5.52 um for all three: the abutment bench places the cell twice between kit rows that have
-a tap at their left end only, and any cell wider than 5.52 um puts a kit pdiff there more than
-15 um from an n-tap (LU.3, probed at 5.98 and 6.44 um).
+Width 11.04 um for all three (was 5.52): the VDDL island must stay inside y 0.635..4.805 (template
+keep-in), so it sits at y 0.635..1.475 and the VPWR n-well above it must start at 2.745 -- no room for
+the stacked pMOS load rows.  The VDDL inverter (island, MIP, MIN) therefore has the left 5.52 um to
+itself; everything else is the old 5.52 um floor plan drawn DX = 5.52 to the right (class Shift).
+Left part: MIP y 0.815..1.235, MIN y 1.815..2.235 (0.34 above the island), A contacted in the gap
+right of the strips (x 3.52) with the pin track x 3.45 running up to y 3.92 and right (li1) to the
+MDP strap; A_N via stack in the gap, met2 up to y 5.0 and right to the MDN strap; MIN VGND columns
+on li1 straight up to the top rail.  The VPWR n-well spans the whole cell (row well stays
+continuous), from y 2.745 over the left part and 2.35 over the right part.  MTAIL's gate reaches
+VPWR on met1 (its old li1 link would block the A track); row B's VPWR contact has its li1 enclosure
+sideways for the same reason.  The notes below describe the right part in its own x (add DX).
 
 Floor plan (y up):
 - VDDL n-well island in the bottom band (x 1.46..3.82, y 0.24..1.08): MIP (pfet_01v8_lvt, 2 x 0.42,
@@ -36,7 +44,7 @@ DIFF = {"nfet": "ndiff", "nfet_lvt": "ndiff", "pfet": "pdiff", "pfet_lvt": "pdif
 CONT = {"ndiff": "ndc", "pdiff": "pdc"}
 
 H = T.CELL_H
-ISL = (1.46, 3.82, 0.24, 1.08)          # VDDL island x1, x2, y1, y2 (0.84 tall: nwell.1)
+ISL = (1.46, 3.82, 0.635, 1.475)      # VDDL island x1, x2, y1, y2 (0.84 tall: nwell.1; y keep-in 0.635)
 WELL_Y0 = 2.35                           # bottom of the VPWR n-well (island top + 1.27)
 
 
@@ -121,27 +129,57 @@ def m1(L, x1, y1, x2, y2, w=0.23):
            snap(max(y1, y2) + h))
 
 
+class Shift:
+    """The Layout seen with its x origin moved right by dx (the VPWR part of the cell)."""
+
+    def __init__(self, L, dx):
+        self.L, self.dx, self.k = L, dx, round(dx / T.SITE_W)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.L.rect(layer, snap(x1 + self.dx), y1, snap(x2 + self.dx), y2)
+
+    def contact(self, layer, xc, yc, *a):
+        self.L.contact(layer, snap(xc + self.dx), yc, *a)
+
+    def port(self, name, layer, x1, y1, x2, y2, *a):
+        self.L.port(name, layer, snap(x1 + self.dx), y1, snap(x2 + self.dx), y2, *a)
+
+    def rail_contact(self, k, y):
+        return snap(self.L.rail_contact(k + self.k, y) - self.dx)
+
+
+DX = 5.52      # the VPWR part (loads, pair, output stage) starts here; the VDDL inverter is left of it
+
+
 def build_scl(name, width, out):
     """out: output-stage description, see out_stage()."""
-    L = Layout(name, width)
-    L.rails(with_li=True, middle_li=False)
-    L.vddl_pin()
-    L.rect("nwell", -T.NWELL_OVERHANG, WELL_Y0, width + T.NWELL_OVERHANG, T.NWELL_Y[1])
+    L0 = Layout(name, width)
+    L0.rails(with_li=True, middle_li=False)
+    L0.vddl_pin()
+    # VPWR n-well across the cell (the row's n-well stays continuous): over the inverter it starts
+    # 1.27 above the VDDL island, over the VPWR part at WELL_Y0
+    L0.rect("nwell", -T.NWELL_OVERHANG, snap(ISL[3] + T.NWELL_DIFF_POT_SPACE), DX, T.NWELL_Y[1])
+    L0.rect("nwell", DX - T.NWELL_OVERHANG, WELL_Y0, width + T.NWELL_OVERHANG, T.NWELL_Y[1])
 
-    # ---------------- VDDL inverter: MIP (island) and MIN above it ----------------
+    # ---------------- VDDL inverter (left part, no VPWR n-well): MIP (island) and MIN above ----------
+    L = L0
     xi = snap(ISL[0] + 0.18)                 # 1.64
     lp = 0.35
-    yp, wp = 0.42, 0.42                      # MIP pdiff
-    yn, wn = 1.42, 0.42                      # MIN ndiff
+    yp, wp = snap(ISL[2] + 0.18), 0.42       # MIP pdiff 0.815..1.235
+    yn, wn = snap(ISL[3] + 0.34), 0.42       # MIN ndiff 1.815..2.235
     cx, gx, lip = strip(L, xi, [C(), G("pfet_lvt", lp, yp, wp), C(), G("pfet_lvt", lp, yp, wp), C()])
-    strip(L, xi, [C(), G("nfet_lvt", lp, yn, wn), C(), G("nfet_lvt", lp, yn, wn), C()])
+    _, _, lin = strip(L, xi, [C(), G("nfet_lvt", lp, yn, wn), C(), G("nfet_lvt", lp, yn, wn), C()])
     c_l, c_an, c_r = cx                      # VDDL/VGND | A_N | VDDL/VGND
     for a, b in gx:                          # shared gates: MIP end-cap to MIN end-cap
         L.rect("poly", a, snap(yp + wp), b, yn)
-    # A: poly bar in the gap joining both gates, contact left of the strips
-    xa, ya = 1.30, 1.13
-    L.rect("poly", snap(xa), snap(ya - 0.075), gx[1][1], snap(ya + 0.075))
-    pc(L, xa, ya)
+    # A: poly bar in the gap joining both gates, contact right of the strips; li1 track up
+    ya = snap((yp + wp + yn) / 2)            # 1.525
+    xa_l = 3.52
+    L.rect("poly", gx[0][0], snap(ya - 0.075), xa_l, snap(ya + 0.075))
+    pc(L, xa_l, ya)
+    x_ap = 3.45                              # pin track (0.23 + 7 * 0.46)
+    y_ah = 3.92                              # A runs right at this height to the pair's A strap
+    L.rect("li1", 3.365, ya, 3.605, y_ah)
     # n-tap butted to the right VDDL column
     xt = (snap(xi + 1.60), snap(xi + 2.00))
     L.rect("ntap", xt[0], yp, xt[1], snap(yp + wp))
@@ -151,32 +189,38 @@ def build_scl(name, width, out):
     L.rect("li1", snap(c_r - 0.085), snap(ymid - 0.085), snap(xtc + 0.165), snap(ymid + 0.085))
     L.vddl_nwell(ISL[0], ISL[1], ISL[2], ISL[3])
     assert xt[1] + 0.18 <= ISL[1] + 1e-9
-    # VDDL: both outer columns up to a via stack on the bar
+    # VDDL: both outer columns to a via stack on the bar
     for x in (c_l, c_r):
-        L.rect("li1", snap(x - 0.085), lip[0][0], snap(x + 0.085), snap(T.VDDL_Y + 0.085))
+        L.rect("li1", snap(x - 0.085), lip[0][0], snap(x + 0.085), max(lip[0][1], snap(T.VDDL_Y + 0.085)))
         L.contact("mcon", x, T.VDDL_Y)
         via_m1_m2(L, x, T.VDDL_Y)
-    # A_N: middle column from MIP through MIN up to a via stack (met2 to the top band)
-    y_anm = 2.08
-    L.rect("li1", snap(c_an - 0.085), lip[1][0], snap(c_an + 0.085), snap(y_anm + 0.085))
-    mcon(L, c_an, y_anm, horizontal=False)
-    x_anv, y_anv = snap(c_an - 0.04), 2.17
+    # A_N: middle column from MIP through MIN, via stack above MIN, met2 up and right to the MDN strap
+    y_anm = ya                               # in the MIP/MIN gap, over the A poly bar
+    L.rect("li1", snap(c_an - 0.085), lip[1][0], snap(c_an + 0.085), lin[1][1])
+    L.contact("mcon", c_an, y_anm)
+    x_anv, y_anv = c_an, y_anm
     via_m1_m2(L, x_anv, y_anv)
-    # MIN VGND columns: mcon + met1 bar to the left, where the loads' VGND column comes down
-    y_g = snap(yn + wn / 2)                  # 1.63
+    # MIN VGND columns straight up to the top rail strip
     for x in (c_l, c_r):
-        mcon(L, x, y_g, horizontal=False)
-    x_vg = 0.70
-    m1(L, x_vg, y_g, c_r, y_g, 0.29)
-    mcon(L, x_vg, y_g)
+        L.rect("li1", snap(x - 0.085), lin[0][0], snap(x + 0.085), H)
 
+    # ---------------- VPWR part, drawn DX to the right ----------------
+    L = Shift(L0, DX)
+    xa = 1.30
+    x_vg = 0.70
     # ---------------- load/mirror block at the left: two pMOS rows with shared gates ------------
     # row A: VPWR | MLP | NP | MMP | DP ; row B: VPWR | MLN | NN | MMN | Y
     ya0, yb0, wu = 2.645, 3.335, 0.42
     bx = 0.135
     items = lambda y0: [C(), G("pfet", 1.0, y0, wu), C(0.25, False), G("pfet", 0.15, y0, wu), C()]  # noqa: E731
     (b_vp, _, b_dp), (g_l, g_m), lia = strip(L, bx, items(ya0))
-    _, _, lib = strip(L, bx, items(yb0))
+    itb = items(yb0)
+    itb[0] = C(contact=False)
+    _, _, lib = strip(L, bx, itb)
+    ybc = snap(yb0 + wu / 2)
+    L.contact("pdc", b_vp, ybc)
+    L.rect("li1", snap(b_vp - 0.165), snap(ybc - 0.085), snap(b_vp + 0.165), snap(ybc + 0.085))
+    lib[0] = (snap(ybc - 0.085), snap(ybc + 0.085))
     b_y = b_dp
     for a, b in (g_l, g_m):                  # shared gates through the row gap
         L.rect("poly", a, snap(ya0 + wu), b, yb0)
@@ -222,8 +266,8 @@ def build_scl(name, width, out):
     x_mt = snap((g_mt[0] + g_mt[1]) / 2)
     L.rect("poly", g_mt[0], yq, g_mt[1], ycap)
     pc(L, x_mt, yq)
-    li(L, b_vp, yq, x_mt, yq)
-    li(L, b_vp, yq, b_vp, lib[0][1] - 0.085)
+    mcon(L, x_mt, yq, horizontal=False)
+    m1(L, x_mt, T.HALF_H, x_mt, yq)
     # MDP gates (A): strap below, contact at its left end (on the A track)
     L.rect("poly", snap(xa - 0.165), snap(yq - 0.135), g_p2[1], ycap)
     pc(L, xa, yq)
@@ -234,7 +278,7 @@ def build_scl(name, width, out):
     L.contact("mcon", x_np, yq)
     via_m1_m2(L, x_np, yq)
     y_an2 = 5.0
-    wire(L, "met2", [(x_anv, y_anv), (x_anv, y_an2), (x_np, y_an2), (x_np, yq)], 0.2)
+    wire(L0, "met2", [(x_anv, y_anv), (x_anv, y_an2), (snap(x_np + DX), y_an2), (snap(x_np + DX), yq)], 0.2)
     # VGND columns up to the top rail strip
     for x, s in ((t_vg, tli[0]), (m_vg, mli[0])):
         L.rect("li1", snap(x - 0.085), s[0], snap(x + 0.085), H)
@@ -267,29 +311,32 @@ def build_scl(name, width, out):
     z_top = mli[1][1] - 0.085
 
     # ---------------- A: inverter contact straight up to the MDP contact ----------------
-    li(L, xa, ya, xa, yq)
+    L0.rect("li1", 3.365, snap(y_ah - 0.085), snap(xa + DX + 0.085), snap(y_ah + 0.085))
+    li(L, xa, y_ah, xa, yq)
 
     # ---------------- output stage ----------------
     xo, y_pin_x, nsdm_x = out_stage(L, out, m_z, z_top)
 
     # ---------------- implants, bodies, pins ----------------
-    ps = (snap(xi - 0.125), snap(yp - 0.125), xt[0], 1.015)      # PSDM over MIP (butted at the tap)
-    nsdm = [(0, -0.19, ps[0], 1.015), (ps[2], -0.19, width, 1.015), (ps[0], -0.19, ps[2], ps[1]),
-            (0.6, 1.015, 5.05, 2.13), (0, H - 1.015, width, H + 0.19)]
+    ps = (snap(xi - 0.125), snap(yp - 0.125), xt[0], snap(yp + wp + 0.125))  # PSDM over MIP (butted at the tap)
+    nsdm = [(0, -0.19, width, ps[1]), (1.0, ps[1], ps[0], ps[3]), (0, ps[1], 1.0, 1.015), (ps[2], ps[1], 4.2, ps[3]), (4.2, ps[1], width, 1.015),
+            (1.0, ps[3], 4.2, snap(yn + wn + 0.125)),
+            (0, H - 1.015, width, H + 0.19)]
     if nsdm_x:
-        nsdm.append(nsdm_x)
-    psdm = [ps, (0, 2.2, width, 4.085)]
+        x0n = 3.0 if out.get("n0") else nsdm_x[0]        # _4: also over the Z0 finger
+        nsdm.append((snap(x0n + DX), nsdm_x[1], snap(nsdm_x[2] + DX), nsdm_x[3]))
+    psdm = [ps, (snap(DX - 0.2), 2.2, width, 4.085)]
     fmt = lambda rs: " ".join(f"{u(a)} {u(b)} {u(c)} {u(d)}" for a, b, c, d in rs)  # noqa: E731
-    L.props["MASKHINTS_NSDM"] = fmt(nsdm)
-    L.props["MASKHINTS_PSDM"] = fmt(psdm)
+    L0.props["MASKHINTS_NSDM"] = fmt(nsdm)
+    L0.props["MASKHINTS_PSDM"] = fmt(psdm)
     for y1, y2 in ((0.30, 0.80), (H - 0.80, H - 0.30)):
         L.port("VNB", "pwell", 0.2, y1, 0.6, y2, 4, "ground", "bidirectional")
-    L.port("VPB", "nwell", 0.2, 3.96, 1.0, 4.06, 3, "power", "bidirectional")
-    L.rail_contacts()
-    pin(L, "A", xa, 3.40, 6, "input")
+    L0.port("VPB", "nwell", 0.2, 3.96, 1.0, 4.06, 3, "power", "bidirectional")
+    L0.rail_contacts()
+    pin(L0, "A", x_ap, 3.40, 6, "input")
     pin(L, "X", xo, y_pin_x, 7, "output")
-    L.lef_props("CORE")
-    return L
+    L0.lef_props("CORE")
+    return L0
 
 
 def out_x():
@@ -394,8 +441,8 @@ def out_stage(L, out, z_x, z_top):
             L.contact("ndc", snap(xx + 0.1425), yc)
         li(L, snap(xx + 0.1425), snap(ys[0] - 0.08), snap(xx + 0.1425), snap(n0[1] + 0.2))
         yv = contact_ys(n0[1], n0[0])[0]
-        mcon(L, ncx[0], yv)
-        m1(L, 3.0, 1.63, ncx[0], 1.63, 0.29)
+        # VGND' column straight down to the bottom rail strip
+        li(L, ncx[0], 0.0, ncx[0], yv)
         # Z0 straight up to the pMOS row
         g0 = ng[0]
         L.rect("poly", g0[0], snap(n0[1] + n0[0] + 0.13), g0[1], snap(yp0 - 0.13))

@@ -30,6 +30,11 @@ def rail_mcon_xs(width):
 EDGE_LI_KEEPOUT = 0.085
 
 
+# A poly contact keeps this far from a left/right edge: Magic grows NPC 0.1 um around it, and a kit
+# neighbour may bring its NPC to the edge (npc.2 spacing 0.27)
+EDGE_PC_KEEPOUT = 0.37
+
+
 # VDDL: met2 bar across the cell.  Its centre sits on met3 track 0.34 + n*0.68 in both
 # orientations (R0: 1.02, MX: 5.44-1.02 = 4.42), so a pdngen met3 stripe reaches it either way.
 VDDL_Y = 1.02
@@ -46,9 +51,18 @@ NWELL_DIFF_POT_SPACE = 1.27
 VDDL_NWELL_EDGE_KEEPOUT = NWELL_DIFF_POT_SPACE + NWELL_OVERHANG   # 1.46
 
 
+# ... and half the rule from the top and bottom edges, so that two VDDL islands facing each other
+# across a shared VGND rail (a cell stacked on a flipped one) stay NWELL_DIFF_POT_SPACE apart.
+VDDL_NWELL_Y_KEEPOUT = NWELL_DIFF_POT_SPACE / 2   # 0.635
+
+
 def vddl_nwell_keepin(width):
     """x range a VDDL n-well must lie in, for a cell of this width."""
     return (VDDL_NWELL_EDGE_KEEPOUT, width - VDDL_NWELL_EDGE_KEEPOUT)
+
+
+def vddl_nwell_keepin_y():
+    return (VDDL_NWELL_Y_KEEPOUT, CELL_H - VDDL_NWELL_Y_KEEPOUT)
 
 
 # Implant extents of logic cells (run to the cell edges as kit hd cells do):

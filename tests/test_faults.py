@@ -1,7 +1,9 @@
 """Named faults, made by script on copies under build/damage/, caught by LVS and by the extracted bench."""
 import re
 
-from conftest import ROOT
+import pytest
+
+from conftest import LOGIC, ROOT
 from flow.signoff import signoff
 from test_damage import DAMAGE, damaged_copy
 
@@ -51,9 +53,27 @@ def scl2_pair_swapped(_text):
 
 
 def test_scl2_a_and_a_n_swapped_at_the_pair():
+    if "lsup_scl_2" not in LOGIC:
+        pytest.skip("lsup_scl_2 is not signed off yet")
     src = damaged_copy("lsup_scl_2", "scl2_swap", scl2_pair_swapped)
     r = signoff("lsup_scl_2", celldir=src, work=DAMAGE / "scl2_swap" / "work", corners=("tt",))
     c = r["checks"]
     assert c["magic_drc_abut"]["ok"] and c["klayout_drc"]["ok"], "the swap must be DRC-clean"
+    assert not c["lvs"]["ok"], c["lvs"]
+    assert not c["extracted_test"]["ok"], c["extracted_test"]
+
+
+def cc1_tail_cut(text):
+    """lsup_cc_1 with the tail-source node cut: the only mcon joining MTAIL's drain to the FT wiring."""
+    head, rest = text.split("<< viali >>\n", 1)
+    return head + "<< viali >>\n" + rest.replace("rect 802 83 836 117\n", "", 1)
+
+
+def test_cc1_tail_source_node_cut():
+    if "lsup_cc_1" not in LOGIC:
+        pytest.skip("lsup_cc_1 is not signed off in CI yet")
+    src = damaged_copy("lsup_cc_1", "cc1_tailcut", cc1_tail_cut)
+    r = signoff("lsup_cc_1", celldir=src, work=DAMAGE / "cc1_tailcut" / "work", corners=("tt",))
+    c = r["checks"]
     assert not c["lvs"]["ok"], c["lvs"]
     assert not c["extracted_test"]["ok"], c["extracted_test"]

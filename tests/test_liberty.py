@@ -11,7 +11,7 @@ from flow.liberty.write_lib import lib_name
 
 CORNERS = ("tt", "ss")
 LIBS = {c: lib_name(c) + ".lib" for c in CORNERS}
-TIMED = [c for c in cells_in_makefile("LOGIC") if c != "scldly_1"]
+TIMED = cells_in_makefile("LIBERTY_CELLS")
 KIT_LIB = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 

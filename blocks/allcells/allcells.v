@@ -1,17 +1,18 @@
-// Block with every signed-off Vuscel logic cell among kit cells (the up-shifters join as they land).
-// VDDL-level nets: lsdn outputs (dl0, dl1).
-module allcells (clk, a, iso, q, dl0, dl1, xp, xn);
+// Block with every signed-off Vuscel logic cell among kit cells (cells join as they are signed off).
+// Cross-domain path: lsdn (1.8 V -> VDDL) then an up-shifter back to 1.8 V.
+module allcells (clk, a, iso, q, u);
   input clk, a, iso;
   output [3:0] q;
-  output dl0, dl1, xp, xn;
-  wire ar, an, i0, i1;
+  output [1:0] u;
+  wire ar, an, i0, i1, dl0, dl1;
   sky130_fd_sc_hd__dfxtp_1 ff0 (.CLK(clk), .D(a), .Q(ar));
   sky130_fd_sc_hd__inv_1 inv0 (.A(ar), .Y(an));
   isolo_1 u_isolo (.A(ar), .ISO(iso), .X(i0));
   isohi_1 u_isohi (.A(ar), .ISO(iso), .X(i1));
   lsdn_1 u_lsdn1 (.A(ar), .X(dl0));
   lsdn_2 u_lsdn2 (.A(an), .X(dl1));
-  scldly_1 u_scl (.A(ar), .A_N(an), .X(xp), .X_N(xn));
+  lsup_mir_1 u_mir (.A(dl0), .X(u[0]));
+  lsupiso_1 u_upiso (.A(dl1), .ISO(iso), .X(u[1]));
   sky130_fd_sc_hd__dfxtp_1 ff1 (.CLK(clk), .D(i0), .Q(q[0]));
   sky130_fd_sc_hd__dfxtp_1 ff2 (.CLK(clk), .D(i1), .Q(q[1]));
   sky130_fd_sc_hd__buf_2 b0 (.A(i0), .X(q[2]));

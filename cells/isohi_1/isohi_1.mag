@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 406 827
+rect -38 261 498 827
 rect 60 798 300 818
 << pwell >>
 rect 60 40 300 180
@@ -73,9 +73,9 @@ rect 77 843 111 877
 rect 257 843 291 877
 rect 283 219 317 253
 << locali >>
-rect 0 -17 368 17
+rect 0 -17 460 17
 rect 0 527 63 561
-rect 0 1071 368 1105
+rect 0 1071 460 1105
 rect 29 535 111 570
 rect 61 843 127 877
 rect 77 535 111 792
@@ -115,20 +115,22 @@ rect 213 1071 247 1105
 rect 257 674 291 708
 rect 305 -17 339 17
 rect 305 1071 339 1105
+rect 397 -17 431 17
+rect 397 1071 431 1105
 << metal1 >>
-rect 0 -48 368 48
-rect 0 496 368 592
-rect 0 1040 368 1136
+rect 0 -48 460 48
+rect 0 496 460 592
+rect 0 1040 460 1136
 rect 161 945 207 1003
 rect 170 677 198 988
 rect 170 677 288 705
 rect 251 662 297 720
 << labels >>
-flabel metal1 s 0 -48 368 48 0 FreeSans 100 0 0 0 VGND
+flabel metal1 s 0 -48 460 48 0 FreeSans 100 0 0 0 VGND
 port 2 nsew ground bidirectional
-flabel metal1 s 0 496 368 592 0 FreeSans 100 0 0 0 VPWR
+flabel metal1 s 0 496 460 592 0 FreeSans 100 0 0 0 VPWR
 port 1 nsew power bidirectional
-flabel metal1 s 0 1040 368 1136 0 FreeSans 100 0 0 0 VGND
+flabel metal1 s 0 1040 460 1136 0 FreeSans 100 0 0 0 VGND
 port 2 nsew ground bidirectional
 flabel locali s 257 843 291 877 0 FreeSans 100 0 0 0 A
 port 6 nsew signal input
@@ -143,10 +145,10 @@ port 4 nsew ground bidirectional
 flabel nwell s 60 798 300 818 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 368 1088
+string FIXED_BBOX 0 0 460 1088
 string LEFclass CORE
 string LEFsite vuscel_dh
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 368 203 0 885 368 1126
-string MASKHINTS_PSDM 0 271 368 817
+string MASKHINTS_NSDM 0 -38 460 203 0 885 460 1126
+string MASKHINTS_PSDM 0 271 460 817
 << end >>

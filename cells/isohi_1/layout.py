@@ -13,7 +13,7 @@ from template.clamp_layout import bulk_labels, gap_pc
 from template.devices import fet, pin, snap, via_li_m1, wire
 from template.maglayout import Layout
 
-WIDTH = 1.84
+WIDTH = 2.30          # one spare site on the right keeps the poly contact (and its NPC) off the edge
 
 NOR_X0 = 0.32                 # top NOR: columns c0, c1, c2
 INV_X0 = 0.43                 # bottom inverter: columns d0 (X), d1 (VGND / VPWR)

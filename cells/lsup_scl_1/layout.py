@@ -1,11 +1,11 @@
-"""lsup_scl_1: source-coupled up-shifter, A (VDDL) -> X (VPWR), 5.52 um wide.
+"""lsup_scl_1: source-coupled up-shifter, A (VDDL) -> X (VPWR), 11.04 um wide.
 
 Drawn by template.scl_layout.build_scl (the family generator shared with lsup_scl_2/_4); this
 cell's output stage: MOP W 1.0 (one finger), MON W 0.65 (one finger).
 """
 from template.scl_layout import build_scl
 
-WIDTH = 5.52
+WIDTH = 11.04
 
 
 def build():

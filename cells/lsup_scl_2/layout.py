@@ -1,11 +1,11 @@
-"""lsup_scl_2: source-coupled up-shifter, A (VDDL) -> X (VPWR), 5.52 um wide.
+"""lsup_scl_2: source-coupled up-shifter, A (VDDL) -> X (VPWR), 11.04 um wide.
 
 Drawn by template.scl_layout.build_scl (the family generator shared with lsup_scl_1/_4); this
 cell's output stage: MOP 2 fingers of W 1.0, MON one finger of W 1.3 (in the column above the bottom band).
 """
 from template.scl_layout import build_scl
 
-WIDTH = 5.52
+WIDTH = 11.04
 
 
 def build():

@@ -1,4 +1,4 @@
-"""lsup_scl_4: source-coupled up-shifter, A (VDDL) -> X (VPWR), 5.52 um wide.
+"""lsup_scl_4: source-coupled up-shifter, A (VDDL) -> X (VPWR), 11.04 um wide.
 
 Drawn by template.scl_layout.build_scl (the family generator shared with lsup_scl_1/_2); this
 cell's output stage: MOP 4 fingers of W 1.0; MON + MON2 as one finger of W 1.73 (column above the
@@ -7,7 +7,7 @@ bottom band's right part) and one of W 0.58 (right of MIN), 2.31 in total: the m
 """
 from template.scl_layout import build_scl
 
-WIDTH = 5.52
+WIDTH = 11.04
 
 
 def build():

@@ -1,7 +1,7 @@
 """DRC test benches around one cell, written as .mag files that `use` the cell and kit cells.
 
 tapbench: our tap | CELL | kit tapvpwrvgnd_1 in each half (the second one flipped).
-abutment: two double rows; the cell abuts itself in R0, MY, MX and R180, and kit cells
+abutment: three double rows (upright, flipped, upright); the cell abuts itself in R0, MY, MX and R180, and kit cells
 (inv_1 per half, taps) on both sides; kit inv_1 rows share the outer VGND rails above and below.
 """
 import sys
@@ -52,7 +52,9 @@ def tapbench(cell, width, tap_w):
 
 def abutment(cell, width, tap_w):
     b = Bench(f"{cell}_abut")
-    for row, orients in ((0, ("R0", "MY")), (1, ("MX", "R180"))):
+    # three double rows: a flipped row between two upright ones, so that whatever a cell has near
+    # its top or bottom edge faces its own mirror image across a shared VGND rail
+    for row, orients in ((0, ("R0", "MY")), (1, ("MX", "R180")), (2, ("R0", "MY"))):
         y = row * T.CELL_H
         x = b.kit_pair("sky130_fd_sc_hd__tapvpwrvgnd_1", 0, y)
         x += b.kit_pair("sky130_fd_sc_hd__inv_1", x, y)
@@ -64,12 +66,12 @@ def abutment(cell, width, tap_w):
     # kit rows sharing the outer VGND rails: below row 0 (flipped) and above row 1, each with a kit tap
     tapk, inv = "sky130_fd_sc_hd__tapvpwrvgnd_1", KIT["sky130_fd_sc_hd__inv_1"]
     b.place(tapk, KIT[tapk], KIT_H, 0, -KIT_H, "MX")
-    b.place(tapk, KIT[tapk], KIT_H, 0, 2 * T.CELL_H, "R0")
+    b.place(tapk, KIT[tapk], KIT_H, 0, 3 * T.CELL_H, "R0")
     xk, n = KIT[tapk], 0
     while xk + inv <= x + tap_w + 1e-6:
         kit = tapk if n % 6 == 5 else "sky130_fd_sc_hd__inv_1"   # a kit tap every ~8 um (LU rules)
         b.place(kit, KIT[kit], KIT_H, xk, -KIT_H, "MX")
-        b.place(kit, KIT[kit], KIT_H, xk, 2 * T.CELL_H, "R0")
+        b.place(kit, KIT[kit], KIT_H, xk, 3 * T.CELL_H, "R0")
         xk += KIT[kit]
         n += 1
     return b

@@ -2,7 +2,7 @@ MACRO isohi_1
   CLASS CORE ;
   FOREIGN isohi_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 5.440 ;
+  SIZE 2.300 BY 5.440 ;
   SYMMETRY X Y ;
   SITE vuscel_dh ;
   PIN VPWR
@@ -10,7 +10,7 @@ MACRO isohi_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 1.840 2.960 ;
+        RECT 0.000 2.480 2.300 2.960 ;
     END
   END VPWR
   PIN VGND
@@ -18,11 +18,11 @@ MACRO isohi_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 1.840 5.680 ;
+        RECT 0.000 5.200 2.300 5.680 ;
     END
   END VGND
   PIN VPB
@@ -30,7 +30,7 @@ MACRO isohi_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.030 4.135 ;
+        RECT -0.190 1.305 2.490 4.135 ;
     END
   END VPB
   PIN VNB
@@ -74,7 +74,7 @@ MACRO isohi_1
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 5.355 1.840 5.525 ;
+        RECT 0.000 5.355 2.300 5.525 ;
         RECT 0.385 4.705 0.555 5.355 ;
         RECT 0.835 4.705 1.005 5.035 ;
         RECT 1.285 4.705 1.455 5.355 ;
@@ -87,7 +87,7 @@ MACRO isohi_1
         RECT 1.285 1.095 1.585 1.345 ;
         RECT 1.415 1.015 1.585 1.095 ;
         RECT 0.945 0.085 1.115 0.925 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.805 4.725 1.035 5.015 ;
         RECT 0.850 3.525 0.990 4.725 ;

@@ -50,7 +50,7 @@ MACRO lsdn_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 1.920 0.240 4.030 2.480 ;
+        RECT 1.920 0.635 4.030 2.875 ;
       LAYER met2 ;
         RECT 2.815 1.170 3.135 1.180 ;
         RECT 0.000 0.870 5.520 1.170 ;
@@ -63,7 +63,7 @@ MACRO lsdn_1
     ANTENNAGATEAREA 0.721000 ;
     PORT
       LAYER li1 ;
-        RECT 0.815 0.980 1.145 1.150 ;
+        RECT 0.815 1.025 1.145 1.195 ;
     END
   END A
   PIN X
@@ -76,7 +76,7 @@ MACRO lsdn_1
         RECT 2.265 3.985 2.435 4.975 ;
         RECT 3.865 3.985 4.035 4.975 ;
         RECT 0.665 3.815 4.035 3.985 ;
-        RECT 3.590 1.590 3.760 3.815 ;
+        RECT 3.590 1.985 3.760 3.815 ;
     END
   END X
   OBS
@@ -87,16 +87,16 @@ MACRO lsdn_1
         RECT 1.385 4.220 1.715 4.390 ;
         RECT 3.240 3.385 3.410 3.465 ;
         RECT 2.190 3.215 3.410 3.385 ;
-        RECT 2.190 1.490 2.360 3.215 ;
+        RECT 2.190 1.535 2.360 3.215 ;
         RECT 3.240 3.135 3.410 3.215 ;
-        RECT 1.345 1.320 2.360 1.490 ;
-        RECT 0.895 0.085 1.065 0.745 ;
-        RECT 1.345 0.415 1.515 1.320 ;
-        RECT 2.190 0.515 2.360 1.320 ;
-        RECT 2.890 0.740 3.060 2.260 ;
-        RECT 3.590 0.740 3.760 0.820 ;
-        RECT 2.890 0.570 3.760 0.740 ;
-        RECT 3.590 0.490 3.760 0.570 ;
+        RECT 1.345 1.365 2.360 1.535 ;
+        RECT 0.895 0.085 1.065 0.790 ;
+        RECT 1.345 0.460 1.515 1.365 ;
+        RECT 2.190 0.910 2.360 1.365 ;
+        RECT 2.890 1.105 3.060 2.655 ;
+        RECT 3.590 1.105 3.760 1.230 ;
+        RECT 2.890 0.935 3.760 1.105 ;
+        RECT 3.590 0.815 3.760 0.935 ;
         RECT 0.000 -0.085 5.520 0.085 ;
       LAYER met1 ;
         RECT 2.815 0.860 3.135 1.180 ;

@@ -1,0 +1,12 @@
+"""lsup_cc_2: cross-coupled up-shifter, A (VDDL level) -> X (VPWR level), X = A; 9.2 um wide.
+
+Same generator as lsup_cc_1 (template.cc_layout.cc_cell) with the larger output stage:
+MOP (W 2.0, nf 2) drawn as four 0.5 um fingers, MON (W 1.3, nf 2) as two 0.65 um fingers.
+"""
+from template.cc_layout import cc_cell
+
+WIDTH = 9.2
+
+
+def build():
+    return cc_cell("lsup_cc_2", WIDTH, mop_nf=4, mop_fw=0.5, mon_nf=2, mon_fw=0.65, isl_shift=0.155)

@@ -24,11 +24,15 @@ and `make lef` (commit Magic's LEFs).
 
 | cell | what | status |
 |---|---|---|
-| tap, decap, fill_1/2/4 | double-height physical cells | signed off |
-| isolo_1, isohi_1 | isolation clamps, X = A & !ISO / X = A \| ISO, pfet_01v8_hvt clamps | signed off, in the Liberty |
-| lsdn_1, lsdn_2 | down-shifters VPWR -> VDDL, VDDL stage in its own n-well | signed off, in the Liberty |
-| scldly_1 | low-swing differential delay stage (0.54 V swing tt, 0.44 V ss) | signed off; in the Liberty without timing (low-swing inputs), measured by its bench |
-| lsup_scl_1/2/4, lsup_cc_1/2, lsup_mir_1, lsupiso_1 | up-shifters VDDL -> VPWR | schematics done (`cells/UPSHIFTERS_DESIGN.md`), layout in progress: not in `LOGIC` until signed off |
+| tap, decap, fill_1/2/4 | double-height physical cells | signed off in CI |
+| isolo_1, isohi_1 | isolation clamps, X = A & !ISO / X = A \| ISO, pfet_01v8_hvt clamps | signed off in CI, in the Liberty |
+| lsdn_1, lsdn_2 | down-shifters VPWR -> VDDL, VDDL stage in its own n-well | signed off in CI; not yet in the Liberty |
+| lsup_mir_1, lsupiso_1 | up-shifters VDDL -> VPWR (Wilson mirror; source-coupled with ISO cutting the tail) | signed off in CI; not yet in the Liberty |
+| lsup_scl_1/2/4, lsup_cc_1/2 | up-shifters (source-coupled; cross-coupled) | laid out and signed off per cell, not yet in CI's `LOGIC` |
+| scldly_1 | low-swing differential delay stage (0.54 V swing tt, 0.44 V ss) | laid out; out of `LOGIC` until its load-gate poly contacts move >= 0.37 um from the left edge (template edge rule) |
+
+`LOGIC` in the Makefile lists the cells CI signs off; `LIBERTY_CELLS` those characterized into
+`lib/*.lib`.
 
 Design notes: `cells/UPSHIFTERS_DESIGN.md`, `cells/CLAMPS_DOWNSHIFTERS_DESIGN.md`. Each signed-off
 logic cell's `bench.py` holds its SPEC (function, supplies of each pin) used by the sign-off bench,
@@ -87,8 +91,12 @@ ignores; one arc per cell is re-simulated at an off-grid point and must lie with
 
 ## Blocks
 
-`blocks/allcells`: every signed-off logic cell among kit cells, with the VDDL grid; LVS matching
-proves each VDDL pin is reached by its via and stripe.
+`blocks/allcells`: isolo_1, isohi_1, lsdn_1/2, lsup_mir_1, lsupiso_1 among kit cells, with a
+1.8 V -> VDDL -> 1.8 V path and the VDDL grid; LVS matching proves each VDDL pin is reached by its
+via and stripe. This block found two template bugs, now rules with checks: VDDL islands facing each
+other across a shared VGND rail (nwell.2a; islands now keep 0.635 um from top/bottom, and the
+abutment bench stacks a flipped row between two upright ones) and a poly contact near a side edge
+meeting a kit neighbour's NPC (npc.2; poly contacts now keep 0.37 um from side edges).
 `blocks/physical`: kit flops and gates with our tap, decap and fill cells; OpenROAD floorplan,
 placement (every double-height instance checked on an even unithd row), pdngen with a VDDL grid of
 its own (met3 stripes at 1.02/4.42 on a 5.44 pitch, met4 straps) and a met2-met3 via dropped on each
@@ -118,5 +126,7 @@ wall time.
   (cc), see `cells/UPSHIFTERS_DESIGN.md`. The scl tail gate is tied to VPWR (a VDDL-gated tail was
   twice as slow); lsupiso_1 gates it with ISO.
 - lsdn_1/2 use hand-set implant hints around their VDDL island (both DRC decks clean).
+- Extracted up-shifter delays at VDDL 0.5 V: 7-10 ns (tt) and 42-82 ns (ss) for scl/mir/iso,
+  15-20 ns / 110-137 ns for cc; wiring capacitance on the 50-250 nA nodes dominates.
 - The kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 do not switch at VDDL 0.5 V on our bench; their
   minimum is 0.900 V (tt) and 0.975 V (ss).

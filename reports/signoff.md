@@ -9,10 +9,16 @@ Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-
 | cell | area um2 | Magic DRC taps | Magic DRC abut | KLayout DRC | LVS | extracted test | LEF | layout regen |
 |---|---|---|---|---|---|---|---|---|
 | tap | 2.50 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| decap | 15.01 | pass (0) | pass (0) | pass (0) | pass | pass | FAIL | pass |
+| decap | 15.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
 | fill_1 | 2.50 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
 | fill_2 | 5.00 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
 | fill_4 | 10.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| isolo_1 | 10.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| isohi_1 | 12.51 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| lsdn_1 | 30.03 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| lsdn_2 | 30.03 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| lsup_mir_1 | 47.55 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| lsupiso_1 | 50.05 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
 
 ## Extracted tests
 
@@ -21,11 +27,20 @@ Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-
 - **fill_1**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
 - **fill_2**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
 - **fill_4**: tt: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']; ss: devices=0, ports=['VPWR', 'VGND', 'VPB', 'VNB']
+- **isolo_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1648, 't_fall_X_ns': 0.1653, 'energy_VPWR_fJ': 33.684, 'static_VPWR_nA': [0.005, 0.245, 0.775, 0.008], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.2251, 't_fall_X_ns': 0.1745, 'energy_VPWR_fJ': 54.232, 'static_VPWR_nA': [0.013, 0.253, 0.783, 0.024], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.2173, 't_fall_X_ns': 0.207, 'energy_VPWR_fJ': 33.526, 'static_VPWR_nA': [0.005, 0.005, 0.304, 0.008], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.2768, 't_fall_X_ns': 0.215, 'energy_VPWR_fJ': 50.861, 'static_VPWR_nA': [0.012, 0.012, 0.311, 0.02], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]
+- **isohi_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1249, 't_fall_X_ns': 0.1593, 'energy_VPWR_fJ': 38.207, 'static_VPWR_nA': [0.007, 0.78, 0.006, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1507, 't_fall_X_ns': 0.1669, 'energy_VPWR_fJ': 57.914, 'static_VPWR_nA': [0.015, 0.849, 0.019, 0.019], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1551, 't_fall_X_ns': 0.2024, 'energy_VPWR_fJ': 38.09, 'static_VPWR_nA': [0.006, 0.304, 0.005, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1802, 't_fall_X_ns': 0.2085, 'energy_VPWR_fJ': 55.542, 'static_VPWR_nA': [0.014, 0.316, 0.017, 0.016], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]
+- **lsdn_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.3466, 't_fall_X_ns': 4.3358, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [0.0, 0.0], 'energy_VDDL_fJ': 4.957, 'static_VDDL_nA': [0.907, 0.003], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.2457, 't_fall_X_ns': 4.0952, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [-0.0, -0.002], 'energy_VDDL_fJ': 4.989, 'static_VDDL_nA': [0.91, 26.301], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 23.2966, 't_fall_X_ns': 43.2822, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [0.0, -0.043], 'energy_VDDL_fJ': 4.471, 'static_VDDL_nA': [0.001, 4.347], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 21.4609, 't_fall_X_ns': 41.3057, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [0.0, -0.021], 'energy_VDDL_fJ': 4.325, 'static_VDDL_nA': [0.003, 2.377], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **lsdn_2**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.144, 't_fall_X_ns': 4.1165, 'energy_VPWR_fJ': 0.0, 'static_VPWR_nA': [0.0, 0.0], 'energy_VDDL_fJ': 6.21, 'static_VDDL_nA': [1.328, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.0753, 't_fall_X_ns': 3.9476, 'energy_VPWR_fJ': 0.0, 'static_VPWR_nA': [-0.0, -0.002], 'energy_VDDL_fJ': 6.224, 'static_VDDL_nA': [1.33, 25.779], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 17.1808, 't_fall_X_ns': 44.1655, 'energy_VPWR_fJ': -0.0, 'static_VPWR_nA': [0.0, -0.002], 'energy_VDDL_fJ': 5.581, 'static_VDDL_nA': [0.001, 0.153], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 16.0307, 't_fall_X_ns': 42.7093, 'energy_VPWR_fJ': 0.0, 'static_VPWR_nA': [0.0, -0.001], 'energy_VDDL_fJ': 5.441, 'static_VDDL_nA': [0.003, 1.257], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **lsup_mir_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.5156, 't_fall_X_ns': 10.0166, 'energy_VPWR_fJ': 112.225, 'static_VPWR_nA': [0.096, 12.087], 'energy_VDDL_fJ': 1.554, 'static_VDDL_nA': [0.001, 2.159], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.5797, 't_fall_X_ns': 10.0377, 'energy_VPWR_fJ': 133.019, 'static_VPWR_nA': [0.104, 12.1], 'energy_VDDL_fJ': 1.554, 'static_VDDL_nA': [0.001, 2.159], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 67.3975, 't_fall_X_ns': 58.993, 'energy_VPWR_fJ': 102.7, 'static_VPWR_nA': [0.017, 3.451], 'energy_VDDL_fJ': 1.291, 'static_VDDL_nA': [0.001, -0.006], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 67.7048, 't_fall_X_ns': 59.0452, 'energy_VPWR_fJ': 119.358, 'static_VPWR_nA': [0.024, 3.462], 'energy_VDDL_fJ': 1.291, 'static_VDDL_nA': [0.001, -0.006], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **lsupiso_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 8.2598, 't_fall_X_ns': 10.1944, 'energy_VPWR_fJ': 224.278, 'static_VPWR_nA': [0.123, 0.133, 9.69, 522.73], 'energy_VDDL_fJ': 1.971, 'static_VDDL_nA': [0.001, 0.001, 2.067, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 8.3318, 't_fall_X_ns': 10.2192, 'energy_VPWR_fJ': 245.455, 'static_VPWR_nA': [0.13, 0.141, 9.698, 522.743], 'energy_VDDL_fJ': 1.971, 'static_VDDL_nA': [0.001, 0.001, 2.067, 2.178], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 52.2058, 't_fall_X_ns': 81.9094, 'energy_VPWR_fJ': 139.929, 'static_VPWR_nA': [0.025, 0.027, 2.752, 71.839], 'energy_VDDL_fJ': 1.695, 'static_VDDL_nA': [0.001, 0.001, -0.038, 0.001], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 52.468, 't_fall_X_ns': 81.9716, 'energy_VPWR_fJ': 156.565, 'static_VPWR_nA': [0.033, 0.034, 2.759, 71.85], 'energy_VDDL_fJ': 1.695, 'static_VDDL_nA': [0.001, 0.001, -0.038, 0.001], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]
 
 ## Routed blocks
 
 | block | route | double_height_rows | merge | magic_drc | klayout_drc | lvs | seconds |
 |---|---|---|---|---|---|---|---|
-| physical | pass | pass | pass | pass (0) | pass (0) | pass | 80.1 |
+| allcells | pass | pass | pass | pass (0) | pass (0) | pass | 11.7 |
+
+allcells instances: decap x1, isohi_1 x1, isolo_1 x1, lsdn_1 x1, lsdn_2 x1, lsup_mir_1 x1, lsupiso_1 x1, sky130_fd_sc_hd__buf_2 x2, sky130_fd_sc_hd__dfxtp_1 x3, sky130_fd_sc_hd__fill_1 x53, sky130_fd_sc_hd__fill_2 x43, sky130_fd_sc_hd__fill_4 x62, sky130_fd_sc_hd__fill_8 x239, sky130_fd_sc_hd__inv_1 x1, sky130_fd_sc_hd__tapvpwrvgnd_1 x44, tap x1
+| physical | pass | pass | pass | pass (0) | pass (0) | pass | 8.5 |
 
 physical instances: decap x4, fill_1 x2, fill_2 x2, fill_4 x2, sky130_fd_sc_hd__buf_2 x4, sky130_fd_sc_hd__dfxtp_1 x4, sky130_fd_sc_hd__fill_1 x46, sky130_fd_sc_hd__fill_2 x44, sky130_fd_sc_hd__fill_4 x53, sky130_fd_sc_hd__fill_8 x168, sky130_fd_sc_hd__inv_2 x4, sky130_fd_sc_hd__nand2_1 x4, sky130_fd_sc_hd__tapvpwrvgnd_1 x30, tap x4
