@@ -44,6 +44,24 @@ def xschem_netlist(sch, outdir, name):
     return out
 
 
+def canonical_netlist(path):
+    """Magic writes the same parasitic elements in a run-dependent order and numbering; ngspice's
+    result depends (slightly) on element order. Sort the element lines and renumber R/C so that the
+    same layout always gives the same netlist text (and the same Liberty numbers)."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    head = [ln for ln in lines if not ln[:1] in ("X", "R", "C")]
+    elems = [ln for ln in lines if ln[:1] in ("X", "R", "C")]
+    body = {k: sorted(ln.split(None, 1)[1] for ln in elems if ln[0] == k) for k in "XRC"}
+    out = []
+    for ln in head:
+        if ln.lower().startswith(".ends"):
+            for k in "XRC":
+                out += [f"{k}{i} {rest}" for i, rest in enumerate(body[k])]
+        out.append(ln)
+    path.write_text("\n".join(out) + "\n")
+
+
 def device_count(netlist):
     return sum(1 for ln in Path(netlist).read_text().splitlines() if ln[:1] and ln[0] in "XxMm")
 
@@ -118,6 +136,8 @@ def signoff(cell, celldir=None, work=None, corners=("tt", "ss")):
     magic(ROOT / "flow/extract/rc.tcl", {"CELL": cell, "CELLDIR": str(src), "WORK": str(work)},
           work / "rc.log")
     rcnet = work / "rc" / f"{cell}.rc.spice"
+    if rcnet.exists():
+        canonical_netlist(rcnet)
     sim = {}
     bench = load_bench(cell)
     for corner in corners:

@@ -167,7 +167,7 @@ library ("vuscel__ss_n40C_1v80_vddl0v50") {
       related_pg_pin : "VPWR";
     }
     leakage_power () {
-      value : 0.00840886;
+      value : 0.00840887;
       when : "A&!ISO";
       related_pg_pin : "VPWR";
     }
@@ -360,12 +360,12 @@ library ("vuscel__ss_n40C_1v80_vddl0v50") {
     area : 10.0096;
     cell_leakage_power : 0.0115514;
     leakage_power () {
-      value : 0.00840869;
+      value : 0.0084087;
       when : "!A&!ISO";
       related_pg_pin : "VPWR";
     }
     leakage_power () {
-      value : 0.00840869;
+      value : 0.0084087;
       when : "!A&ISO";
       related_pg_pin : "VPWR";
     }
@@ -429,41 +429,41 @@ library ("vuscel__ss_n40C_1v80_vddl0v50") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.11359, 0.147217, 0.234645, 0.428559, 0.964764", \
-          "0.162688, 0.196198, 0.283651, 0.478136, 1.01503", \
-          "0.237505, 0.2707, 0.358045, 0.552822, 1.09005", \
-          "0.3327, 0.365986, 0.452538, 0.646685, 1.18442", \
-          "0.441404, 0.481982, 0.569533, 0.761762, 1.29807");
+          "0.113741, 0.147448, 0.235069, 0.429426, 0.966845", \
+          "0.162849, 0.196433, 0.284085, 0.479009, 1.01713", \
+          "0.237685, 0.270954, 0.358498, 0.553713, 1.09217", \
+          "0.332923, 0.366277, 0.453023, 0.647614, 1.18657", \
+          "0.441805, 0.482393, 0.570101, 0.762777, 1.30031");
         }
         rise_transition ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0667281, 0.109202, 0.22243, 0.476613, 1.18216", \
-          "0.0669691, 0.109579, 0.222478, 0.476643, 1.18216", \
-          "0.0681349, 0.110268, 0.223379, 0.477235, 1.18216", \
-          "0.0752875, 0.11337, 0.223955, 0.47784, 1.18308", \
-          "0.104353, 0.135759, 0.231455, 0.479167, 1.18389");
+          "0.0668432, 0.10941, 0.222816, 0.477504, 1.1844", \
+          "0.0670589, 0.109769, 0.222889, 0.477535, 1.1844", \
+          "0.0682495, 0.11045, 0.223786, 0.478121, 1.1844", \
+          "0.0753503, 0.113548, 0.224338, 0.478742, 1.18531", \
+          "0.104343, 0.135837, 0.231815, 0.480037, 1.18613");
         }
         cell_fall ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.163812, 0.178396, 0.20889, 0.266502, 0.416324", \
-          "0.244494, 0.258966, 0.289516, 0.34724, 0.497136", \
-          "0.451817, 0.467445, 0.499451, 0.558142, 0.708331", \
-          "0.817969, 0.838043, 0.876106, 0.939505, 1.09192", \
-          "1.60265, 1.63152, 1.68446, 1.76351, 1.92362");
+          "0.163799, 0.178384, 0.208876, 0.266488, 0.416309", \
+          "0.244481, 0.258953, 0.289503, 0.347226, 0.497122", \
+          "0.451798, 0.467428, 0.499434, 0.558125, 0.708314", \
+          "0.817936, 0.83801, 0.876076, 0.939477, 1.09189", \
+          "1.60259, 1.63146, 1.6844, 1.76346, 1.92357");
         }
         fall_transition ("del_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.0327956, 0.0443105, 0.0733238, 0.139024, 0.329623", \
-          "0.0328719, 0.0443758, 0.0734889, 0.139055, 0.329572", \
-          "0.038288, 0.0491648, 0.0768092, 0.140699, 0.32983", \
-          "0.054218, 0.0658022, 0.0918047, 0.150943, 0.334339", \
-          "0.0877323, 0.102285, 0.131488, 0.184693, 0.348173");
+          "0.0327926, 0.0443116, 0.0733272, 0.139026, 0.329624", \
+          "0.0328731, 0.0443778, 0.073491, 0.139058, 0.329572", \
+          "0.0382887, 0.0491674, 0.0768118, 0.140702, 0.329831", \
+          "0.0542168, 0.0658032, 0.0918087, 0.150951, 0.334342", \
+          "0.0877211, 0.102281, 0.131495, 0.184706, 0.348183");
         }
       }
       internal_power () {
@@ -472,21 +472,21 @@ library ("vuscel__ss_n40C_1v80_vddl0v50") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.00737984, 0.00747905, 0.00759942, 0.00767448, 0.00771048", \
-          "0.00709517, 0.00718045, 0.0073035, 0.00742302, 0.00751212", \
-          "0.00689238, 0.00695484, 0.00705672, 0.00717822, 0.00730476", \
-          "0.00678875, 0.00683624, 0.00691884, 0.00702522, 0.00716346", \
-          "0.00675826, 0.00679662, 0.0068598, 0.00694368, 0.00706878");
+          "0.00737955, 0.00747873, 0.00759906, 0.00767394, 0.00771012", \
+          "0.00709493, 0.00718011, 0.00730314, 0.00742266, 0.00751158", \
+          "0.0068915, 0.00695464, 0.00705636, 0.00717786, 0.00730422", \
+          "0.00678854, 0.00683611, 0.00691866, 0.00702486, 0.0071631", \
+          "0.00675833, 0.00679644, 0.00685962, 0.0069435, 0.00706842");
         }
         fall_power ("pwr_5x5") {
           index_1("0.05, 0.2, 0.6, 1.5, 4");
           index_2("0.0005, 0.002, 0.006, 0.015, 0.04");
           values( \
-          "0.00940255, 0.00961598, 0.00984654, 0.00997637, 0.0100442", \
-          "0.0092326, 0.00941031, 0.00964015, 0.0098032, 0.00989743", \
-          "0.00897241, 0.00913151, 0.00937402, 0.00960457, 0.00977485", \
-          "0.00882727, 0.00893738, 0.00914431, 0.00939564, 0.0096386", \
-          "0.00872879, 0.00880623, 0.00896051, 0.00918319, 0.00946861");
+          "0.00940277, 0.00961601, 0.00984607, 0.00997546, 0.010043", \
+          "0.00923283, 0.00941029, 0.0096397, 0.00980231, 0.00989626", \
+          "0.00897268, 0.00913171, 0.00937391, 0.00960403, 0.00977387", \
+          "0.00882752, 0.00893761, 0.00914445, 0.00939544, 0.00963788", \
+          "0.00872903, 0.00880652, 0.00896076, 0.00918326, 0.00946823");
         }
       }
       timing () {

@@ -167,12 +167,12 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
       related_pg_pin : "VPWR";
     }
     leakage_power () {
-      value : 0.00939298;
+      value : 0.00939296;
       when : "A&!ISO";
       related_pg_pin : "VPWR";
     }
     leakage_power () {
-      value : 0.0093922;
+      value : 0.00939227;
       when : "A&ISO";
       related_pg_pin : "VPWR";
     }
@@ -360,12 +360,12 @@ library ("vuscel__tt_025C_1v80_vddl0v50") {
     area : 10.0096;
     cell_leakage_power : 0.0119267;
     leakage_power () {
-      value : 0.0092433;
+      value : 0.00924329;
       when : "!A&!ISO";
       related_pg_pin : "VPWR";
     }
     leakage_power () {
-      value : 0.00924253;
+      value : 0.00924257;
       when : "!A&ISO";
       related_pg_pin : "VPWR";
     }
