@@ -114,9 +114,9 @@ No substitutions so far.
 ## CI time
 
 `make test` rebuilds every cell and the Liberty from source, then runs pytest (checks of those
-results, damage and fault tests, blocks). On this 8-core machine, while other jobs were running:
-about 6.5 minutes wall, 33 CPU-minutes (so roughly 20 minutes on 2 cores). `.ci/run` prints the
-wall time.
+results, damage and fault tests, blocks). On a clean clone on this 8-core machine: 209 s wall
+(`.ci/run` prints it); with other jobs running, 6.5 minutes wall and about 33 CPU-minutes, so
+roughly 20 minutes on 2 cores.
 
 ## Deviations and open points
 
