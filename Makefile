@@ -1,7 +1,7 @@
 # Vuscel: SKY130 low-voltage level-shifter library.  `make` builds and signs off every cell;
 # `make test` is the full CI check.  Build output goes to build/.
 PHYSICAL := tap decap fill_1 fill_2 fill_4
-LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_mir_1 lsupiso_1
+LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_mir_1 lsupiso_1 lsup_scl_1 lsup_scl_2 lsup_scl_4 lsup_cc_1 lsup_cc_2
 CELLS    := $(PHYSICAL) $(LOGIC)
 LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
