@@ -1,14 +1,14 @@
 # Vuscel: SKY130 low-voltage level-shifter library.  `make` builds and signs off every cell;
 # `make test` is the full CI check.  Build output goes to build/.
 PHYSICAL := tap decap fill_1 fill_2 fill_4
-LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_mir_1 lsupiso_1 lsup_scl_1 lsup_scl_2 lsup_scl_4 lsup_cc_1 lsup_cc_2
+LOGIC    := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_mir_1 lsupiso_1 lsup_scl_1 lsup_scl_2 lsup_scl_4 lsup_cc_1 lsup_cc_2 scldly_1
 CELLS    := $(PHYSICAL) $(LOGIC)
 LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit liberty liberty-build
+.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build
 all: cells template-check block report
 
 venv: .venv/.installed
@@ -39,13 +39,17 @@ lef: venv
 block: venv
 	$(PY) -m flow.pnr.block blocks/physical
 
-report: venv loadmodel
+# measurements behind the reports first (each writes build/), then the Markdown from them
+report: venv loadmodel transfer vmin-cells vmin-kit
+	$(MAKE) --no-print-directory kit
 	@$(PY) -m flow.report_signoff $(CELLS)
 	$(PY) -m flow.report.make_reports
 
 # --- measurements behind the reports ---------------------------------------------------
 loadmodel: venv
 	$(PY) loadmodel/fit_load.py
+transfer: venv
+	$(PY) -m flow.characterize.transfer
 vmin-cells: venv
 	$(PY) -m flow.characterize.vmin $(LOGIC_FULLSWING)
 vmin-kit: venv

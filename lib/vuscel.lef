@@ -945,4 +945,932 @@ MACRO lsupiso_1
         RECT 2.730 1.590 3.050 1.680 ;
   END
 END lsupiso_1
+
+MACRO lsup_scl_1
+  CLASS CORE ;
+  FOREIGN lsup_scl_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE vuscel_dh ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 5.915 2.960 6.145 4.405 ;
+        RECT 0.000 2.480 11.040 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 11.040 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.745 11.230 4.135 ;
+        RECT 5.330 2.350 11.230 2.745 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 5.720 0.300 6.120 0.800 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 5.720 4.640 6.120 5.140 ;
+    END
+  END VNB
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 1.460 0.635 3.820 1.475 ;
+      LAYER met2 ;
+        RECT 1.630 1.170 1.950 1.180 ;
+        RECT 2.930 1.170 3.250 1.180 ;
+        RECT 0.000 0.870 11.040 1.170 ;
+        RECT 1.630 0.860 1.950 0.870 ;
+        RECT 2.930 0.860 3.250 0.870 ;
+    END
+  END VDDL
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.655 4.175 6.985 4.345 ;
+        RECT 6.735 4.005 6.905 4.175 ;
+        RECT 3.365 3.835 6.905 4.005 ;
+        RECT 3.365 1.610 3.605 3.835 ;
+        RECT 3.355 1.440 3.685 1.610 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.470250 ;
+    PORT
+      LAYER li1 ;
+        RECT 9.735 0.255 9.905 3.535 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 11.040 5.525 ;
+        RECT 1.705 1.860 1.875 5.355 ;
+        RECT 1.705 0.860 1.875 1.190 ;
+        RECT 2.355 0.860 2.525 2.190 ;
+        RECT 3.005 1.860 3.175 5.355 ;
+        RECT 5.720 4.595 5.890 5.355 ;
+        RECT 6.320 4.595 6.490 4.925 ;
+        RECT 5.865 4.175 6.195 4.345 ;
+        RECT 7.270 4.175 7.440 4.925 ;
+        RECT 8.070 4.595 8.240 4.925 ;
+        RECT 8.870 4.175 9.040 4.925 ;
+        RECT 9.670 4.595 9.840 4.925 ;
+        RECT 10.235 4.595 10.405 5.355 ;
+        RECT 9.605 4.175 9.935 4.345 ;
+        RECT 10.295 4.095 10.465 4.425 ;
+        RECT 5.640 3.460 5.970 3.630 ;
+        RECT 5.720 2.805 5.890 3.460 ;
+        RECT 7.420 3.375 7.590 3.710 ;
+        RECT 5.520 2.635 5.890 2.805 ;
+        RECT 7.420 2.410 7.590 3.020 ;
+        RECT 10.205 2.805 10.375 2.905 ;
+        RECT 10.205 2.635 10.435 2.805 ;
+        RECT 10.205 2.575 10.375 2.635 ;
+        RECT 6.055 2.240 6.385 2.410 ;
+        RECT 7.205 2.240 7.590 2.410 ;
+        RECT 3.005 1.110 3.175 1.190 ;
+        RECT 3.005 0.940 3.605 1.110 ;
+        RECT 3.005 0.860 3.175 0.940 ;
+        RECT 6.135 0.085 6.305 2.240 ;
+        RECT 7.285 2.015 7.455 2.240 ;
+        RECT 8.705 2.125 9.035 2.295 ;
+        RECT 10.675 2.125 10.845 4.925 ;
+        RECT 10.175 0.085 10.345 0.925 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
+      LAYER met1 ;
+        RECT 6.260 4.645 9.900 4.875 ;
+        RECT 7.240 4.110 7.470 4.405 ;
+        RECT 7.195 3.790 7.530 4.110 ;
+        RECT 8.840 3.915 9.070 4.405 ;
+        RECT 9.610 4.100 9.930 4.420 ;
+        RECT 10.265 3.915 10.495 4.405 ;
+        RECT 8.840 3.685 10.495 3.915 ;
+        RECT 8.840 3.575 9.070 3.685 ;
+        RECT 7.360 3.345 9.070 3.575 ;
+        RECT 7.210 1.940 7.530 2.260 ;
+        RECT 8.725 2.095 10.905 2.325 ;
+        RECT 2.280 1.365 2.600 1.685 ;
+        RECT 1.630 0.860 1.950 1.180 ;
+        RECT 2.930 0.860 3.250 1.180 ;
+      LAYER met2 ;
+        RECT 2.340 4.900 9.870 5.100 ;
+        RECT 2.340 1.685 2.540 4.900 ;
+        RECT 9.670 4.420 9.870 4.900 ;
+        RECT 7.210 3.790 7.530 4.110 ;
+        RECT 9.610 4.100 9.930 4.420 ;
+        RECT 7.270 2.260 7.470 3.790 ;
+        RECT 7.210 1.940 7.530 2.260 ;
+        RECT 2.280 1.365 2.600 1.685 ;
+  END
+END lsup_scl_1
+
+MACRO lsup_scl_2
+  CLASS CORE ;
+  FOREIGN lsup_scl_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE vuscel_dh ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 5.915 2.960 6.145 4.405 ;
+        RECT 0.000 2.480 11.040 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 11.040 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.745 11.230 4.135 ;
+        RECT 5.330 2.350 11.230 2.745 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 5.720 0.300 6.120 0.800 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 5.720 4.640 6.120 5.140 ;
+    END
+  END VNB
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 1.460 0.635 3.820 1.475 ;
+      LAYER met2 ;
+        RECT 1.630 1.170 1.950 1.180 ;
+        RECT 2.930 1.170 3.250 1.180 ;
+        RECT 0.000 0.870 11.040 1.170 ;
+        RECT 1.630 0.860 1.950 0.870 ;
+        RECT 2.930 0.860 3.250 0.870 ;
+    END
+  END VDDL
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.655 4.175 6.985 4.345 ;
+        RECT 6.735 4.005 6.905 4.175 ;
+        RECT 3.365 3.835 6.905 4.005 ;
+        RECT 3.365 1.610 3.605 3.835 ;
+        RECT 3.355 1.440 3.685 1.610 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.655500 ;
+    PORT
+      LAYER li1 ;
+        RECT 9.735 0.255 9.905 3.535 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 11.040 5.525 ;
+        RECT 1.705 1.860 1.875 5.355 ;
+        RECT 1.705 0.860 1.875 1.190 ;
+        RECT 2.355 0.860 2.525 2.190 ;
+        RECT 3.005 1.860 3.175 5.355 ;
+        RECT 5.720 4.595 5.890 5.355 ;
+        RECT 6.320 4.595 6.490 4.925 ;
+        RECT 5.865 4.175 6.195 4.345 ;
+        RECT 7.270 4.175 7.440 4.925 ;
+        RECT 8.070 4.595 8.240 4.925 ;
+        RECT 8.870 4.175 9.040 4.925 ;
+        RECT 9.670 4.595 9.840 4.925 ;
+        RECT 10.235 4.595 10.405 5.355 ;
+        RECT 9.605 4.175 9.935 4.345 ;
+        RECT 10.295 4.095 10.465 4.425 ;
+        RECT 5.640 3.460 5.970 3.630 ;
+        RECT 5.720 2.805 5.890 3.460 ;
+        RECT 7.420 3.375 7.590 3.710 ;
+        RECT 5.520 2.635 5.890 2.805 ;
+        RECT 7.420 2.410 7.590 3.020 ;
+        RECT 9.305 2.805 9.475 3.535 ;
+        RECT 10.205 2.805 10.375 2.905 ;
+        RECT 9.305 2.635 9.515 2.805 ;
+        RECT 10.205 2.635 10.435 2.805 ;
+        RECT 9.305 2.525 9.475 2.635 ;
+        RECT 10.205 2.575 10.375 2.635 ;
+        RECT 6.055 2.240 6.385 2.410 ;
+        RECT 7.205 2.240 7.590 2.410 ;
+        RECT 3.005 1.110 3.175 1.190 ;
+        RECT 3.005 0.940 3.605 1.110 ;
+        RECT 3.005 0.860 3.175 0.940 ;
+        RECT 6.135 0.085 6.305 2.240 ;
+        RECT 7.285 2.015 7.455 2.240 ;
+        RECT 8.705 2.125 9.035 2.295 ;
+        RECT 10.675 2.125 10.845 4.925 ;
+        RECT 10.175 0.085 10.345 1.265 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
+      LAYER met1 ;
+        RECT 6.260 4.645 9.900 4.875 ;
+        RECT 7.240 4.110 7.470 4.405 ;
+        RECT 7.195 3.790 7.530 4.110 ;
+        RECT 8.840 3.915 9.070 4.405 ;
+        RECT 9.610 4.100 9.930 4.420 ;
+        RECT 10.265 3.915 10.495 4.405 ;
+        RECT 8.840 3.685 10.495 3.915 ;
+        RECT 8.840 3.575 9.070 3.685 ;
+        RECT 7.360 3.345 9.070 3.575 ;
+        RECT 7.210 1.940 7.530 2.260 ;
+        RECT 8.725 2.095 10.905 2.325 ;
+        RECT 2.280 1.365 2.600 1.685 ;
+        RECT 1.630 0.860 1.950 1.180 ;
+        RECT 2.930 0.860 3.250 1.180 ;
+      LAYER met2 ;
+        RECT 2.340 4.900 9.870 5.100 ;
+        RECT 2.340 1.685 2.540 4.900 ;
+        RECT 9.670 4.420 9.870 4.900 ;
+        RECT 7.210 3.790 7.530 4.110 ;
+        RECT 9.610 4.100 9.930 4.420 ;
+        RECT 7.270 2.260 7.470 3.790 ;
+        RECT 7.210 1.940 7.530 2.260 ;
+        RECT 2.280 1.365 2.600 1.685 ;
+  END
+END lsup_scl_2
+
+MACRO lsup_scl_4
+  CLASS CORE ;
+  FOREIGN lsup_scl_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE vuscel_dh ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 5.915 2.960 6.145 4.405 ;
+        RECT 0.000 2.480 11.040 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 11.040 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.745 11.230 4.135 ;
+        RECT 5.330 2.350 11.230 2.745 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 5.720 0.300 6.120 0.800 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 5.720 4.640 6.120 5.140 ;
+    END
+  END VNB
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 1.460 0.635 3.820 1.475 ;
+      LAYER met2 ;
+        RECT 1.630 1.170 1.950 1.180 ;
+        RECT 2.930 1.170 3.250 1.180 ;
+        RECT 0.000 0.870 11.040 1.170 ;
+        RECT 1.630 0.860 1.950 0.870 ;
+        RECT 2.930 0.860 3.250 0.870 ;
+    END
+  END VDDL
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.655 4.175 6.985 4.345 ;
+        RECT 6.735 4.005 6.905 4.175 ;
+        RECT 3.365 3.835 6.905 4.005 ;
+        RECT 3.365 1.610 3.605 3.835 ;
+        RECT 3.355 1.440 3.685 1.610 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.155600 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.785 3.715 9.875 3.885 ;
+        RECT 8.785 2.525 8.955 3.715 ;
+        RECT 9.705 1.705 9.875 3.715 ;
+        RECT 9.705 1.400 9.905 1.705 ;
+        RECT 9.735 0.255 9.905 1.400 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 11.040 5.525 ;
+        RECT 1.705 1.860 1.875 5.355 ;
+        RECT 1.705 0.860 1.875 1.190 ;
+        RECT 2.355 0.860 2.525 2.190 ;
+        RECT 3.005 1.860 3.175 5.355 ;
+        RECT 5.720 4.595 5.890 5.355 ;
+        RECT 6.320 4.595 6.490 4.925 ;
+        RECT 5.865 4.175 6.195 4.345 ;
+        RECT 7.270 4.175 7.440 4.925 ;
+        RECT 8.070 4.595 8.240 4.925 ;
+        RECT 8.870 4.175 9.040 4.925 ;
+        RECT 9.670 4.595 9.840 4.925 ;
+        RECT 10.235 4.595 10.405 5.355 ;
+        RECT 9.605 4.175 9.935 4.345 ;
+        RECT 10.295 4.095 10.465 4.425 ;
+        RECT 5.640 3.460 5.970 3.630 ;
+        RECT 5.720 2.805 5.890 3.460 ;
+        RECT 7.420 3.375 7.590 3.710 ;
+        RECT 5.520 2.635 5.890 2.805 ;
+        RECT 7.420 2.410 7.590 3.020 ;
+        RECT 8.345 2.805 8.515 3.535 ;
+        RECT 9.235 2.805 9.405 3.535 ;
+        RECT 10.205 2.805 10.375 2.905 ;
+        RECT 8.345 2.635 8.595 2.805 ;
+        RECT 9.235 2.635 9.515 2.805 ;
+        RECT 10.205 2.635 10.435 2.805 ;
+        RECT 8.345 2.525 8.515 2.635 ;
+        RECT 9.235 2.525 9.405 2.635 ;
+        RECT 10.205 2.575 10.375 2.635 ;
+        RECT 6.055 2.240 6.385 2.410 ;
+        RECT 7.205 2.240 7.590 2.410 ;
+        RECT 3.005 1.110 3.175 1.190 ;
+        RECT 3.005 0.940 3.605 1.110 ;
+        RECT 3.005 0.860 3.175 0.940 ;
+        RECT 6.135 0.085 6.305 2.240 ;
+        RECT 7.285 2.015 7.455 2.240 ;
+        RECT 8.705 2.125 9.035 2.295 ;
+        RECT 10.675 2.125 10.845 4.925 ;
+        RECT 9.245 0.085 9.415 1.795 ;
+        RECT 10.175 0.085 10.345 1.945 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
+      LAYER met1 ;
+        RECT 6.260 4.645 9.900 4.875 ;
+        RECT 7.240 4.110 7.470 4.405 ;
+        RECT 7.195 3.790 7.530 4.110 ;
+        RECT 8.840 3.915 9.070 4.405 ;
+        RECT 9.610 4.100 9.930 4.420 ;
+        RECT 10.265 3.915 10.495 4.405 ;
+        RECT 8.840 3.685 10.495 3.915 ;
+        RECT 8.840 3.575 9.070 3.685 ;
+        RECT 7.360 3.345 9.070 3.575 ;
+        RECT 7.210 1.940 7.530 2.260 ;
+        RECT 8.725 2.095 10.905 2.325 ;
+        RECT 2.280 1.365 2.600 1.685 ;
+        RECT 1.630 0.860 1.950 1.180 ;
+        RECT 2.930 0.860 3.250 1.180 ;
+      LAYER met2 ;
+        RECT 2.340 4.900 9.870 5.100 ;
+        RECT 2.340 1.685 2.540 4.900 ;
+        RECT 9.670 4.420 9.870 4.900 ;
+        RECT 7.210 3.790 7.530 4.110 ;
+        RECT 9.610 4.100 9.930 4.420 ;
+        RECT 7.270 2.260 7.470 3.790 ;
+        RECT 7.210 1.940 7.530 2.260 ;
+        RECT 2.280 1.365 2.600 1.685 ;
+  END
+END lsup_scl_4
+
+MACRO lsup_cc_1
+  CLASS CORE ;
+  FOREIGN lsup_cc_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.740 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE vuscel_dh ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.185 2.960 0.415 3.615 ;
+        RECT 3.280 2.960 3.510 3.615 ;
+        RECT 0.000 2.480 8.740 2.960 ;
+        RECT 0.985 1.590 1.215 2.480 ;
+        RECT 2.030 1.620 2.260 2.480 ;
+        RECT 2.930 1.620 3.160 2.480 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 8.740 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 3.725 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.400 0.100 4.595 0.200 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 0.400 5.240 8.340 5.340 ;
+    END
+  END VNB
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 4.995 1.320 7.035 2.780 ;
+      LAYER met2 ;
+        RECT 0.710 1.170 1.030 1.180 ;
+        RECT 5.165 1.170 5.485 1.180 ;
+        RECT 6.465 1.170 6.785 1.180 ;
+        RECT 0.000 0.870 8.740 1.170 ;
+        RECT 0.710 0.860 1.030 0.870 ;
+        RECT 5.165 0.860 5.485 0.870 ;
+        RECT 6.465 0.860 6.785 0.870 ;
+    END
+  END VDDL
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.380 4.405 5.375 4.575 ;
+        RECT 5.205 2.325 5.375 4.405 ;
+        RECT 5.160 2.155 5.490 2.325 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.345000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.510 1.785 2.680 1.930 ;
+        RECT 2.445 1.615 2.680 1.785 ;
+        RECT 2.510 0.260 2.680 1.615 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 8.740 5.525 ;
+        RECT 1.260 4.795 1.430 5.160 ;
+        RECT 1.180 4.405 1.510 4.575 ;
+        RECT 2.060 4.085 2.230 5.160 ;
+        RECT 2.860 4.795 3.030 5.160 ;
+        RECT 1.185 3.915 2.230 4.085 ;
+        RECT 3.660 4.065 3.830 5.160 ;
+        RECT 4.460 4.795 4.630 5.160 ;
+        RECT 0.215 3.305 0.385 3.635 ;
+        RECT 1.025 3.305 1.195 3.635 ;
+        RECT 1.490 3.070 1.660 3.635 ;
+        RECT 2.060 3.305 2.230 3.915 ;
+        RECT 2.510 3.305 2.680 3.635 ;
+        RECT 3.310 3.305 3.480 3.635 ;
+        RECT 1.490 3.025 2.370 3.070 ;
+        RECT 1.490 2.900 2.535 3.025 ;
+        RECT 2.205 2.855 2.535 2.900 ;
+        RECT 0.215 2.685 1.550 2.730 ;
+        RECT 0.215 2.560 3.160 2.685 ;
+        RECT 0.215 0.315 0.385 2.560 ;
+        RECT 1.350 2.515 3.160 2.560 ;
+        RECT 3.785 2.635 3.995 2.805 ;
+        RECT 1.015 1.570 1.185 1.900 ;
+        RECT 1.490 1.280 1.660 1.860 ;
+        RECT 2.060 1.600 2.230 1.930 ;
+        RECT 2.960 1.600 3.130 1.930 ;
+        RECT 1.490 1.110 2.340 1.280 ;
+        RECT 0.705 0.900 1.035 1.105 ;
+        RECT 1.015 0.085 1.185 0.645 ;
+        RECT 1.365 0.085 1.535 0.645 ;
+        RECT 1.815 0.315 1.985 1.110 ;
+        RECT 3.785 1.070 3.955 2.635 ;
+        RECT 6.540 2.310 6.870 2.480 ;
+        RECT 2.960 0.085 3.130 0.930 ;
+        RECT 3.705 0.900 4.035 1.070 ;
+        RECT 5.240 0.935 5.410 1.875 ;
+        RECT 3.560 0.085 3.730 0.645 ;
+        RECT 4.010 0.315 4.180 0.645 ;
+        RECT 5.240 0.085 5.410 0.645 ;
+        RECT 5.890 0.315 6.060 1.875 ;
+        RECT 6.540 0.935 6.710 2.310 ;
+        RECT 6.540 0.085 6.710 0.645 ;
+        RECT 0.000 -0.085 8.740 0.085 ;
+      LAYER met1 ;
+        RECT 1.200 4.950 1.490 4.995 ;
+        RECT 2.785 4.950 3.105 5.040 ;
+        RECT 4.400 4.950 4.690 4.995 ;
+        RECT 1.200 4.810 4.690 4.950 ;
+        RECT 1.200 4.765 1.490 4.810 ;
+        RECT 2.785 4.720 3.105 4.810 ;
+        RECT 4.400 4.765 4.690 4.810 ;
+        RECT 1.200 4.560 1.490 4.605 ;
+        RECT 5.815 4.560 6.135 4.650 ;
+        RECT 1.200 4.420 6.135 4.560 ;
+        RECT 1.200 4.375 1.490 4.420 ;
+        RECT 5.815 4.330 6.135 4.420 ;
+        RECT 3.600 4.220 3.890 4.265 ;
+        RECT 1.505 4.080 3.890 4.220 ;
+        RECT 1.505 3.615 1.645 4.080 ;
+        RECT 3.600 4.035 3.890 4.080 ;
+        RECT 1.460 3.325 1.690 3.615 ;
+        RECT 3.935 1.840 4.255 2.160 ;
+        RECT 0.710 0.860 1.030 1.180 ;
+        RECT 4.025 0.615 4.165 1.840 ;
+        RECT 5.815 1.550 6.135 1.870 ;
+        RECT 5.165 0.860 5.485 1.180 ;
+        RECT 6.465 0.860 6.785 1.180 ;
+        RECT 3.950 0.385 4.240 0.615 ;
+      LAYER met2 ;
+        RECT 2.785 4.720 3.105 5.040 ;
+        RECT 2.875 2.070 3.015 4.720 ;
+        RECT 5.815 4.330 6.135 4.650 ;
+        RECT 3.935 2.070 4.255 2.160 ;
+        RECT 2.875 1.930 4.255 2.070 ;
+        RECT 3.935 1.840 4.255 1.930 ;
+        RECT 5.905 1.870 6.045 4.330 ;
+        RECT 5.815 1.550 6.135 1.870 ;
+  END
+END lsup_cc_1
+
+MACRO lsup_cc_2
+  CLASS CORE ;
+  FOREIGN lsup_cc_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 9.200 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE vuscel_dh ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.185 2.960 0.415 3.615 ;
+        RECT 3.280 2.960 3.510 3.615 ;
+        RECT 0.000 2.480 9.200 2.960 ;
+        RECT 0.985 1.590 1.215 2.480 ;
+        RECT 2.030 1.620 2.260 2.480 ;
+        RECT 2.930 1.620 3.160 2.480 ;
+        RECT 3.830 1.620 4.060 2.480 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 9.200 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 9.200 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 4.275 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.400 0.100 5.300 0.200 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 0.400 5.240 8.800 5.340 ;
+    END
+  END VNB
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 5.700 1.320 7.740 2.780 ;
+      LAYER met2 ;
+        RECT 0.710 1.170 1.030 1.180 ;
+        RECT 5.870 1.170 6.190 1.180 ;
+        RECT 7.170 1.170 7.490 1.180 ;
+        RECT 0.000 0.870 9.200 1.170 ;
+        RECT 0.710 0.860 1.030 0.870 ;
+        RECT 5.870 0.860 6.190 0.870 ;
+        RECT 7.170 0.860 7.490 0.870 ;
+    END
+  END VDDL
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.008000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.380 4.405 6.295 4.575 ;
+        RECT 6.125 2.325 6.295 4.405 ;
+        RECT 5.865 2.155 6.295 2.325 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.510 1.785 2.680 1.930 ;
+        RECT 2.445 1.615 2.680 1.785 ;
+        RECT 2.510 1.280 2.680 1.615 ;
+        RECT 3.410 1.280 3.580 1.930 ;
+        RECT 2.510 1.110 3.580 1.280 ;
+        RECT 3.410 0.260 3.580 1.110 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 9.200 5.525 ;
+        RECT 1.260 4.795 1.430 5.160 ;
+        RECT 1.180 4.405 1.510 4.575 ;
+        RECT 2.060 4.085 2.230 5.160 ;
+        RECT 2.860 4.795 3.030 5.160 ;
+        RECT 1.185 3.915 2.230 4.085 ;
+        RECT 3.660 4.065 3.830 5.160 ;
+        RECT 4.460 4.795 4.630 5.160 ;
+        RECT 0.215 3.305 0.385 3.635 ;
+        RECT 1.025 3.305 1.195 3.635 ;
+        RECT 1.490 3.070 1.660 3.635 ;
+        RECT 2.060 3.305 2.230 3.915 ;
+        RECT 2.510 3.305 2.680 3.635 ;
+        RECT 3.310 3.305 3.480 3.635 ;
+        RECT 1.490 3.025 2.370 3.070 ;
+        RECT 1.490 2.900 2.535 3.025 ;
+        RECT 2.205 2.855 2.535 2.900 ;
+        RECT 0.215 2.685 1.550 2.730 ;
+        RECT 0.215 2.560 3.160 2.685 ;
+        RECT 0.215 0.315 0.385 2.560 ;
+        RECT 1.350 2.515 3.160 2.560 ;
+        RECT 4.685 2.635 4.915 2.805 ;
+        RECT 1.015 1.570 1.185 1.900 ;
+        RECT 1.490 1.280 1.660 1.860 ;
+        RECT 2.060 1.600 2.230 1.930 ;
+        RECT 2.960 1.600 3.130 1.930 ;
+        RECT 3.860 1.600 4.030 1.930 ;
+        RECT 1.490 1.110 2.340 1.280 ;
+        RECT 0.705 0.900 1.035 1.105 ;
+        RECT 1.015 0.085 1.185 0.645 ;
+        RECT 1.365 0.085 1.535 0.645 ;
+        RECT 1.815 0.315 1.985 1.110 ;
+        RECT 4.685 1.070 4.855 2.635 ;
+        RECT 7.245 2.310 7.575 2.480 ;
+        RECT 2.960 0.085 3.130 0.930 ;
+        RECT 3.860 0.085 4.030 0.930 ;
+        RECT 4.605 0.900 4.935 1.070 ;
+        RECT 5.945 0.935 6.115 1.875 ;
+        RECT 4.460 0.085 4.630 0.645 ;
+        RECT 4.910 0.315 5.080 0.645 ;
+        RECT 5.945 0.085 6.115 0.645 ;
+        RECT 6.595 0.315 6.765 1.875 ;
+        RECT 7.245 0.935 7.415 2.310 ;
+        RECT 7.245 0.085 7.415 0.645 ;
+        RECT 0.000 -0.085 9.200 0.085 ;
+      LAYER met1 ;
+        RECT 1.200 4.950 1.490 4.995 ;
+        RECT 2.785 4.950 3.105 5.040 ;
+        RECT 4.400 4.950 4.690 4.995 ;
+        RECT 1.200 4.810 4.690 4.950 ;
+        RECT 1.200 4.765 1.490 4.810 ;
+        RECT 2.785 4.720 3.105 4.810 ;
+        RECT 4.400 4.765 4.690 4.810 ;
+        RECT 1.200 4.560 1.490 4.605 ;
+        RECT 6.520 4.560 6.840 4.650 ;
+        RECT 1.200 4.420 6.840 4.560 ;
+        RECT 1.200 4.375 1.490 4.420 ;
+        RECT 6.520 4.330 6.840 4.420 ;
+        RECT 3.600 4.220 3.890 4.265 ;
+        RECT 1.505 4.080 3.890 4.220 ;
+        RECT 1.505 3.615 1.645 4.080 ;
+        RECT 3.600 4.035 3.890 4.080 ;
+        RECT 1.460 3.325 1.690 3.615 ;
+        RECT 4.835 1.840 5.155 2.160 ;
+        RECT 0.710 0.860 1.030 1.180 ;
+        RECT 4.925 0.615 5.065 1.840 ;
+        RECT 6.520 1.550 6.840 1.870 ;
+        RECT 5.870 0.860 6.190 1.180 ;
+        RECT 7.170 0.860 7.490 1.180 ;
+        RECT 4.850 0.385 5.140 0.615 ;
+      LAYER met2 ;
+        RECT 2.785 4.720 3.105 5.040 ;
+        RECT 2.875 2.070 3.015 4.720 ;
+        RECT 6.520 4.330 6.840 4.650 ;
+        RECT 4.835 2.070 5.155 2.160 ;
+        RECT 2.875 1.930 5.155 2.070 ;
+        RECT 4.835 1.840 5.155 1.930 ;
+        RECT 6.610 1.870 6.750 4.330 ;
+        RECT 6.520 1.550 6.840 1.870 ;
+  END
+END lsup_cc_2
+
+MACRO scldly_1
+  CLASS CORE ;
+  FOREIGN scldly_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE vuscel_dh ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.680 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 3.680 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 3.870 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 2.900 0.400 3.400 0.800 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 2.900 4.640 3.400 5.040 ;
+    END
+  END VNB
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.150000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.525 4.130 0.855 4.300 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.150000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.825 4.130 3.155 4.300 ;
+    END
+  END A_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.276000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.965 3.955 2.135 4.925 ;
+        RECT 1.965 3.785 3.455 3.955 ;
+        RECT 3.285 3.365 3.455 3.785 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.276000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 3.955 1.235 4.925 ;
+        RECT 0.685 3.785 1.235 3.955 ;
+        RECT 0.685 3.365 0.855 3.785 ;
+    END
+  END X_N
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 3.680 5.525 ;
+        RECT 0.145 3.095 0.315 5.355 ;
+        RECT 0.615 4.595 0.785 4.925 ;
+        RECT 1.515 4.595 1.685 4.925 ;
+        RECT 2.415 4.595 2.585 4.925 ;
+        RECT 1.905 3.445 2.235 3.615 ;
+        RECT 0.145 2.925 0.625 3.095 ;
+        RECT 1.065 2.635 1.385 2.805 ;
+        RECT 1.985 2.635 2.155 3.445 ;
+        RECT 1.215 2.095 1.385 2.635 ;
+        RECT 0.145 1.670 0.625 1.840 ;
+        RECT 0.145 0.085 0.315 1.670 ;
+        RECT 2.515 1.345 2.685 2.425 ;
+        RECT 0.935 1.175 1.265 1.345 ;
+        RECT 2.035 1.175 2.685 1.345 ;
+        RECT 0.615 0.590 0.785 0.920 ;
+        RECT 1.415 0.085 1.585 0.920 ;
+        RECT 2.515 0.550 2.685 1.175 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+      LAYER met1 ;
+        RECT 0.540 4.905 0.860 4.920 ;
+        RECT 0.540 4.615 2.615 4.905 ;
+        RECT 0.540 4.600 0.860 4.615 ;
+        RECT 0.540 0.595 0.860 0.915 ;
+      LAYER met2 ;
+        RECT 0.540 4.600 0.860 4.920 ;
+        RECT 0.630 0.915 0.770 4.600 ;
+        RECT 0.540 0.595 0.860 0.915 ;
+  END
+END scldly_1
 END LIBRARY

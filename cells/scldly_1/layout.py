@@ -25,6 +25,25 @@ JOG_Y = (3.785, 3.955)            # li1 jog of X / X_N above the loads
 # bottom half
 MT_Y0, MNB_Y0 = 0.545, 0.465
 MPB_Y0 = 2.05
+# MP1/MP2 gate contact: T.EDGE_PC_KEEPOUT from the left edge (x 0.375..0.545), so only 0.075 left of
+# the pdiff at x = 0.62; it sits PL_PC_GAP below the diffusion (not D.PC_GAP = 0.21) so that its
+# corner distance to that pdiff stays >= 0.235 (licon.9 + psdm.5a): hypot(0.075, 0.225) = 0.237
+PL_PC = (0.46, 0.225)
+
+
+def low_strap(L, f, pc):
+    """Bottom poly strap of Fet f with its contact at x pc[0], pc[1] below the diffusion."""
+    pcx, gap = pc
+    pcy = D.snap(f.y0 - gap - D.LICON / 2)
+    sy0, sy1 = D.snap(pcy - D.STRAP_H / 2), D.snap(pcy + D.STRAP_H / 2)
+    for gx in f.gate_x:
+        L.rect("poly", D.snap(gx - f.l / 2), sy1, D.snap(gx + f.l / 2), D.snap(f.y0 - D.POLY_EXT))
+    L.rect("poly", D.snap(min(f.gate_x[0] - f.l / 2, pcx - D.LICON / 2 - 0.08)), sy0,
+           D.snap(max(f.gate_x[-1] + f.l / 2, pcx + D.LICON / 2 + 0.08)), sy1)
+    L.contact("pc", pcx, pcy)
+    L.rect("li1", D.snap(pcx - D.LICON / 2 - 0.08), D.snap(pcy - D.LICON / 2),
+           D.snap(pcx + D.LICON / 2 + 0.08), D.snap(pcy + D.LICON / 2))
+    return (pcx, pcy)
 
 
 def build():
@@ -46,8 +65,9 @@ def build():
     D.via_m1_m2(L, tail_x[0], yc)
 
     # ---------------- top half: loads MP1 (X_N) / MP2 (X) ----------------
-    pl = D.fet(L, "pfet", 0.62, PL_Y0, PL_W, 1.0, nf=2, strap="bottom", pc_x=0.35,
+    pl = D.fet(L, "pfet", 0.62, PL_Y0, PL_W, 1.0, nf=2, strap=None,
                contacts=[True, False, True])
+    pl.pc = low_strap(L, pl, PL_PC)
     pxn, pvp, px = pl.sd_x                               # 0.77, 2.07, 3.37
     ylc = D.contact_ys(PL_Y0, PL_W)[0]                   # 3.53
     L.contact("pdc", pvp, ylc)
@@ -83,7 +103,7 @@ def build():
     L.rect("li1", mnb.pc[0] + 0.165, mnb.pc[1] - 0.085, nb_x - 0.085, mnb.pc[1] + 0.085)
 
     # ---------------- bottom half: replica load MPB ----------------
-    mpb = D.fet(L, "pfet", 1.15, MPB_Y0, 0.42, 1.0, nf=1, strap="bottom", pc_x=0.35)
+    mpb = D.fet(L, "pfet", 1.15, MPB_Y0, 0.42, 1.0, nf=1, strap="bottom", pc_x=0.46)
     bvp, bnb = mpb.sd_x                                  # 1.30, 2.60
     ybc = D.contact_ys(MPB_Y0, 0.42)[0]                  # 2.26
     L.rect("li1", bvp - 0.085, ybc, bvp + 0.085, T.HALF_H + 0.085)

@@ -52,8 +52,8 @@ rect 260 902 290 1002
 rect 350 902 380 1002
 rect 440 902 470 1002
 << poly >>
-rect 37 324 490 378
-rect 37 578 644 632
+rect 59 324 490 378
+rect 59 575 644 629
 rect 105 816 290 870
 rect 170 83 270 109
 rect 170 193 270 219
@@ -62,7 +62,7 @@ rect 170 225 270 279
 rect 170 870 200 876
 rect 170 876 200 902
 rect 170 1002 200 1028
-rect 184 632 384 638
+rect 184 629 384 638
 rect 184 638 384 664
 rect 184 748 384 774
 rect 260 870 290 876
@@ -83,12 +83,12 @@ rect 390 225 490 279
 rect 440 870 470 876
 rect 440 876 470 902
 rect 440 1002 470 1028
-rect 444 632 644 638
+rect 444 629 644 638
 rect 444 638 644 664
 rect 444 748 644 774
 << polycont >>
-rect 53 334 87 368
-rect 53 588 87 622
+rect 75 334 109 368
+rect 75 585 109 619
 rect 121 826 155 860
 rect 203 235 237 269
 rect 423 235 457 269
@@ -97,9 +97,9 @@ rect 581 826 615 860
 rect 0 -17 736 17
 rect 0 1071 736 1105
 rect 29 0 63 368
-rect 29 588 63 1088
-rect 37 334 103 368
-rect 37 588 103 622
+rect 29 585 63 1088
+rect 59 334 125 368
+rect 59 585 125 619
 rect 105 826 171 860
 rect 121 826 155 860
 rect 123 118 157 184

@@ -88,16 +88,16 @@ MACRO scldly_1
   OBS
       LAYER li1 ;
         RECT 0.000 5.355 3.680 5.525 ;
-        RECT 0.145 3.110 0.315 5.355 ;
+        RECT 0.145 3.095 0.315 5.355 ;
         RECT 0.615 4.595 0.785 4.925 ;
         RECT 1.515 4.595 1.685 4.925 ;
         RECT 2.415 4.595 2.585 4.925 ;
         RECT 1.905 3.445 2.235 3.615 ;
-        RECT 0.145 2.940 0.515 3.110 ;
+        RECT 0.145 2.925 0.625 3.095 ;
         RECT 1.065 2.635 1.385 2.805 ;
         RECT 1.985 2.635 2.155 3.445 ;
         RECT 1.215 2.095 1.385 2.635 ;
-        RECT 0.145 1.670 0.515 1.840 ;
+        RECT 0.145 1.670 0.625 1.840 ;
         RECT 0.145 0.085 0.315 1.670 ;
         RECT 2.515 1.345 2.685 2.425 ;
         RECT 0.935 1.175 1.265 1.345 ;
