@@ -8,7 +8,7 @@ PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build
+.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build views views-build
 all: cells template-check block report
 
 venv: .venv/.installed
@@ -60,9 +60,9 @@ kit: venv
 # CI: rebuild every cell and the Liberty from source (nothing cached), then pytest checks the
 # results and runs the damage tests and blocks.
 test: venv
-	rm -rf $(foreach c,$(CELLS),build/$(c)/signoff.json build/$(c)/rc) build/char build/lib build/blocks build/damage
+	rm -rf $(foreach c,$(CELLS),build/$(c)/signoff.json build/$(c)/rc build/$(c)/$(c).sch.spice) build/char build/lib build/views build/blocks build/damage
 	$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS)
-	$(MAKE) --no-print-directory liberty-build
+	$(MAKE) --no-print-directory liberty-build views-build
 	$(PY) -m pytest -n $(JOBS) -q tests
 
 # --- Liberty (both corners) from the extracted netlists ---------------------------------
@@ -73,6 +73,12 @@ liberty-build: venv
 	$(PY) -m flow.characterize.run build/lib $(LIBERTY_CELLS) --physical $(PHYSICAL)
 liberty: liberty-build
 	cp build/lib/*.lib lib/
+
+# --- one Verilog file of models and one CDL of the schematics -------------------------
+views-build: venv
+	$(PY) -m flow.views build/views $(CELLS)
+views: views-build
+	cp build/views/vuscel.v build/views/vuscel.cdl lib/
 
 clean:
 	rm -rf build

@@ -3,10 +3,17 @@ from flow.characterize.logic_bench import KIT_SPICE, run_cell
 
 P = "sky130_fd_sc_hd__"
 LSBUF = dict(inputs={"A": "VDDL"}, outputs={"X": "VPWR"}, function=lambda s: {"X": s["A"]}, data="A")
+# the kit's bidirectional shifter used as a down-shifter: input domain VPWRIN = 1.8 V, output domain
+# (its VPWR and n-well VPB) = VDDL
+LSDN = dict(inputs={"A": "VPWR"}, outputs={"X": "VDDL"}, function=lambda s: {"X": s["A"]}, data="A",
+            window_ns={"tt": 120, "ss": 600})
+LSDN_ALIAS = {"VPWRIN": "VPWR", "VPWR": "VDDL", "VPB": "VDDL"}
 KIT_CELLS = {
     P + "lpflow_lsbuf_lh_isowell_tap_1": (LSBUF, {"LOWLVPWR": "VDDL"}),
     P + "lpflow_lsbuf_lh_isowell_tap_2": (LSBUF, {"LOWLVPWR": "VDDL"}),
     P + "lpflow_lsbuf_lh_isowell_tap_4": (LSBUF, {"LOWLVPWR": "VDDL"}),
+    P + "lpflow_lsbuf_lh_hl_isowell_tap_1": (LSDN, LSDN_ALIAS),
+    P + "lpflow_lsbuf_lh_hl_isowell_tap_2": (LSDN, LSDN_ALIAS),
     P + "lpflow_inputiso0n_1": (dict(inputs={"A": "VPWR", "SLEEP_B": "VPWR"}, outputs={"X": "VPWR"},
                                      function=lambda s: {"X": s["A"] & s["SLEEP_B"]}, data="A",
                                      hold={"SLEEP_B": 1}), {}),

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 KIT_AREA = {"lpflow_lsbuf_lh_isowell_tap_1": 35.0336, "lpflow_lsbuf_lh_isowell_tap_2": 40.4736,
             "lpflow_lsbuf_lh_isowell_tap_4": 51.3536, "lpflow_inputiso0n_1": 8.7584,
-            "lpflow_inputiso1p_1": 8.7584, "lpflow_isobufsrc_1": 8.7584}
+            "lpflow_inputiso1p_1": 8.7584, "lpflow_isobufsrc_1": 8.7584,
+            "lpflow_lsbuf_lh_hl_isowell_tap_1": 35.0336, "lpflow_lsbuf_lh_hl_isowell_tap_2": 40.4736}
 
 
 def load(path):

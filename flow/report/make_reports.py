@@ -2,7 +2,7 @@
 from measured data (see flow/report/compare.py). Cells that are not built yet are listed as missing."""
 from pathlib import Path
 
-from flow.report.compare import KIT_AREA, kit_rows, load, our_rows, table
+from flow.report.compare import KIT_AREA, f, kit_rows, load, our_rows, table
 
 ROOT = Path(__file__).resolve().parents[2]
 UP = ["lsup_scl_1", "lsup_scl_2", "lsup_scl_4", "lsup_cc_1", "lsup_cc_2", "lsup_mir_1", "lsupiso_1"]
@@ -53,12 +53,76 @@ def clamps():
     return "\n".join(md) + "\n"
 
 
+COUNTERPART = {"lsup_scl_1": "lpflow_lsbuf_lh_isowell_tap_1", "lsup_scl_2": "lpflow_lsbuf_lh_isowell_tap_2",
+               "lsup_scl_4": "lpflow_lsbuf_lh_isowell_tap_4", "lsup_cc_1": "lpflow_lsbuf_lh_isowell_tap_1",
+               "lsup_cc_2": "lpflow_lsbuf_lh_isowell_tap_2", "lsup_mir_1": "lpflow_lsbuf_lh_isowell_tap_1",
+               "lsupiso_1": "lpflow_lsbuf_lh_isowell_tap_1", "lsdn_1": "lpflow_lsbuf_lh_hl_isowell_tap_1",
+               "lsdn_2": "lpflow_lsbuf_lh_hl_isowell_tap_2", "isolo_1": "lpflow_inputiso0n_1",
+               "isohi_1": "lpflow_inputiso1p_1"}
+
+
+def summary(r, vddl, vmin):
+    """delay rise/fall at 5 fF, energy per output transition (all supplies), mean static power."""
+    a = (r or {}).get("5f") or {}
+    if not r:
+        return ["n/m"] * 3
+    if not a.get("function_ok"):
+        return [f"does not switch at VDDL {vddl}", "n/m", "n/m"]
+    o = next((k[7:-3] for k in a if k.startswith("t_rise_")), "X")
+    levels = {"VPWR": 1.8, "VDDL": float(vddl)}
+    e = sum(a.get(f"energy_{s}_fJ") or 0 for s in levels) / 2
+    p = sum(sum(a.get(f"static_{s}_nA") or [0]) / max(1, len(a.get(f"static_{s}_nA") or [0])) * v
+            for s, v in levels.items())
+    return [f"{f(a.get(f't_rise_{o}_ns'))} / {f(a.get(f't_fall_{o}_ns'))}", f(e), f(p)]
+
+
+def comparison():
+    head = ["cell", "kit counterpart", "corner", "VDDL (V)", "area ours / kit (um2)", "delay 5 fF rise/fall ours (ns)",
+            "delay kit (ns)", "energy/transition ours / kit (fJ)", "static power ours / kit (nW)",
+            "min VDDL ours / kit (V)"]
+    md = ["# Vuscel cells beside the kit's lpflow cells", "",
+          "Measured by the same bench (flow/characterize/logic_bench.py) on our Magic R+C netlists and on the kit's "
+          "netlists: tt = tt models, 25 C; ss = ss models, -40 C; VPWR 1.80 V. Delay: input at half its own supply, "
+          "output at half its own; 5 fF load. Energy per output transition = (energy per 0->1->0 cycle from all "
+          "supplies) / 2. Static power = mean over input states of the supply currents times their voltages. "
+          "Minimum VDDL: 25 mV steps (ours down from 0.5 V, the kit's down from 1.2 V). Where the kit cell does not "
+          "switch at VDDL 0.5 V the row says so and a second row gives the kit cell at its own minimum VDDL. "
+          "The kit has no down-shifter; its bidirectional lpflow_lsbuf_lh_hl_isowell_tap is used as one "
+          "(input domain VPWRIN = 1.8 V, output domain VPWR = VPB = VDDL). scldly_1 has no kit counterpart "
+          "(reports/clamps_and_downshifters.md).", "",
+          "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for c, k in COUNTERPART.items():
+        s = load(f"build/{c}/signoff.json")
+        if not s:
+            md.append(f"| {c} | {k} | | | not built | | | | | |")
+            continue
+        kit = load(f"build/kit/sky130_fd_sc_hd__{k}.json") or {}
+        vm = load(f"build/vmin/{c}.json") or {}
+        kvm = load(f"build/vmin/sky130_fd_sc_hd__{k}.json") or {}
+        for corner in ("tt", "ss"):
+            ours = s["checks"]["extracted_test"]["corners"].get(corner)
+            has_vddl = c.startswith("ls")
+            v_o = vm.get(corner, {}).get("vmin")
+            v_k = kvm.get(corner, {}).get("vmin")
+            kr = kit.get(f"{corner}@0.500")
+            o_d, o_e, o_p = summary(ours, "0.5", v_o)
+            k_d, k_e, k_p = summary(kr, "0.5", v_k)
+            vmins = (f"{f(v_o)} / {f(v_k)}" if has_vddl else "VPWR only")
+            md.append(f"| {c} | {k} | {corner} | 0.500 | {f(s['area'], 4)} / {f(KIT_AREA.get(k), 4)} | {o_d} | {k_d} "
+                      f"| {o_e} / {k_e} | {o_p} / {k_p} | {vmins} |")
+            if kr and not (kr.get("5f") or {}).get("function_ok") and v_k:
+                k_d, k_e, k_p = summary(kit.get(f"{corner}@{v_k:.3f}"), f"{v_k:.3f}", v_k)
+                md.append(f"| | {k} at its own minimum | {corner} | {v_k:.3f} | | | {k_d} | - / {k_e} | - / {k_p} | |")
+    return "\n".join(md) + "\n"
+
+
 def main():
     out = ROOT / "reports"
     out.mkdir(exist_ok=True)
     (out / "upshifters.md").write_text(upshifters())
     (out / "clamps_and_downshifters.md").write_text(clamps())
-    print("wrote reports/upshifters.md, reports/clamps_and_downshifters.md")
+    (out / "comparison.md").write_text(comparison())
+    print("wrote reports/upshifters.md, reports/clamps_and_downshifters.md, reports/comparison.md")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,14 @@
+// fill_1: double-height physical cell, filler. No logic.
+// Behavioural model (Vuscel). Power ports only with USE_POWER_PINS.
+`timescale 1ns/1ps
+`default_nettype none
+module fill_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+endmodule
+`default_nettype wire
