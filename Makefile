@@ -7,8 +7,9 @@ LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 JOBS     ?= $(shell nproc)
+TIMED    := $(PY) -m flow.ci_timing run
 
-.PHONY: all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build views views-build
+.PHONY: faults-report not-kit all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build views views-build
 all: cells template-check block report
 
 venv: .venv/.installed
@@ -44,6 +45,8 @@ report: venv loadmodel transfer vmin-cells vmin-kit
 	$(MAKE) --no-print-directory kit
 	@$(PY) -m flow.report_signoff $(CELLS)
 	$(PY) -m flow.report.make_reports
+	$(PY) -m flow.xor.not_kit
+	$(PY) -m flow.report.faults
 
 # --- measurements behind the reports ---------------------------------------------------
 loadmodel: venv
@@ -60,10 +63,13 @@ kit: venv
 # CI: rebuild every cell and the Liberty from source (nothing cached), then pytest checks the
 # results and runs the damage tests and blocks.
 test: venv
-	rm -rf $(foreach c,$(CELLS),build/$(c)/signoff.json build/$(c)/rc build/$(c)/$(c).sch.spice) build/char build/lib build/views build/blocks build/damage
-	$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS)
-	$(MAKE) --no-print-directory liberty-build views-build
-	$(PY) -m pytest -n $(JOBS) -q tests
+	rm -rf $(foreach c,$(CELLS),build/$(c)/signoff.json build/$(c)/rc build/$(c)/$(c).sch.spice) build/char build/lib build/views build/blocks build/damage build/ci_timing.json build/pytest.xml build/faults build/resim
+	$(TIMED) cells -- $(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS)
+	$(TIMED) liberty -- $(MAKE) --no-print-directory liberty-build
+	$(TIMED) views -- $(MAKE) --no-print-directory views-build
+	$(TIMED) pytest -- $(PY) -m pytest -n $(JOBS) -q --junitxml build/pytest.xml tests
+	$(PY) -m flow.report.faults
+	$(PY) -m flow.ci_timing report build/ci_timing.md
 
 # --- Liberty (both corners) from the extracted netlists ---------------------------------
 # cells characterized into lib/*.lib (the level shifters join once their slow 0.5 V arcs are
@@ -79,6 +85,12 @@ views-build: venv
 	$(PY) -m flow.views build/views $(CELLS)
 views: views-build
 	cp build/views/vuscel.v build/views/vuscel.cdl lib/
+
+# --- fault campaign report (records from the damage tests) and the not-a-kit-cell XOR ---
+faults-report: venv
+	$(PY) -m flow.report.faults
+not-kit: venv
+	$(PY) -m flow.xor.not_kit
 
 clean:
 	rm -rf build

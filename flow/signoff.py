@@ -33,11 +33,17 @@ def magic(script, env, log):
 
 
 def xschem_netlist(sch, outdir, name):
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--netlist_path",
-                    str(outdir), "--netlist_filename", name, "--tcl",
-                    "set lvs_netlist 1; set top_is_subckt 1", str(sch)],
-                   capture_output=True, text=True, timeout=120)
     out = Path(outdir) / name
+    # xschem exits 0 even when it writes nothing; under heavy load it has once written no file at
+    # all, so a missing file is tried a second time (a broken netlist fails both times)
+    for attempt in range(2):
+        p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--netlist_path",
+                            str(outdir), "--netlist_filename", name, "--tcl",
+                            "set lvs_netlist 1; set top_is_subckt 1", str(sch)],
+                           capture_output=True, text=True, timeout=300)
+        (Path(outdir) / f"xschem{attempt}.log").write_text(p.stdout + p.stderr)
+        if out.exists():
+            break
     text = out.read_text() if out.exists() else ""
     if "IS MISSING" in text or not re.search(r"^\.subckt ", text, re.M):
         raise RuntimeError(f"xschem netlist of {sch} is broken (missing symbol or no .subckt)")

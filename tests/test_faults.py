@@ -1,66 +1,66 @@
-"""Named faults, made by script on copies under build/damage/, caught by LVS and by the extracted bench."""
+"""Named faults, made by script on copies under build/damage/, caught by LVS and by the extracted bench
+(and the n-well merge by netgen's pin matching). Each leaves a record in build/faults/."""
 import re
 
 import pytest
 
-from conftest import LOGIC, ROOT
+import conftest  # noqa: F401  (puts the project on sys.path)
+
+from flow.damage import DAMAGE, Record, damaged_copy, mag_text, nwell_bridge, nwell_cells, signoff_checks, swap_labels
 from flow.signoff import signoff
-from test_damage import DAMAGE, damaged_copy
-
-
-def swap_labels(a, b):
-    def edit(text):
-        text = re.sub(rf"^(flabel .* ){a}$", r"\1@@SWAP@@", text, flags=re.M)
-        text = re.sub(rf"^(flabel .* ){b}$", rf"\g<1>{a}", text, flags=re.M)
-        return text.replace("@@SWAP@@", b)
-    return edit
 
 
 def test_isolo_a_and_iso_swapped():
-    src = damaged_copy("isolo_1", "isolo_1_swap", swap_labels("A", "ISO"))
-    r = signoff("isolo_1", celldir=src, work=DAMAGE / "isolo_1_swap" / "work", corners=("tt",))
-    c = r["checks"]
-    assert not c["lvs"]["ok"], c["lvs"]
-    assert not c["extracted_test"]["ok"], c["extracted_test"]
-    assert c["magic_drc_abut"]["ok"], "the swap must not be a DRC fault"
+    with Record("isolo_swap", "isolo_1", "port labels A and ISO exchanged", ["lvs", "extracted_test_tt"],
+                classes=["swap"], named="isolo_swap") as rec:
+        src = damaged_copy("isolo_1", "isolo_1_swap", swap_labels("A", "ISO"))
+        r = signoff("isolo_1", celldir=src, work=DAMAGE / "isolo_1_swap" / "work", corners=("tt",))
+        signoff_checks(rec, r)
+        c = r["checks"]
+        assert not c["lvs"]["ok"], c["lvs"]
+        assert not c["extracted_test"]["ok"], c["extracted_test"]
+        assert c["magic_drc_abut"]["ok"], "the swap must not be a DRC fault"
 
 
 def scl2_pair_swapped(_text):
-    """lsup_scl_2 with A and A_N swapped at the differential pair: both pair gate contacts are
-    removed, A_N is re-routed to the MDP strap and A to the MDN strap (met2 over the band)."""
+    """lsup_scl_2 with A and A_N swapped at the differential pair (the generator's layout, edited):
+    - A leaves the MDP strap: the li1 link from the A track up to the MDP gate contact is removed; A now
+      goes down a via stack left of MTAIL (x 5.00), along met2 under the pair (y 1.60) and up to the MDN
+      gate contact's via stack (x 9.77);
+    - A_N leaves the MDN strap: its met2 bar stops at x 6.92 and drops onto a new mcon/via1 stack on
+      the MDP gate contact (x 6.82); the old A_N drop to MDN is removed."""
     from flow.layout.gen import load_generator
     from template.devices import via_m1_m2, wire
     from template.maglayout import u
-    from template.scl_layout import pc
 
     L = load_generator("lsup_scl_2").build()
+
+    def remove(layer, *r):
+        L.rects[layer].remove(tuple(u(v) for v in r))
     yq = 4.26
-    for x in (1.30, 4.25):
-        L.rects["polycont"].remove((u(x - 0.085), u(yq - 0.085), u(x + 0.085), u(yq + 0.085)))
-    for r in [r for r in L.rects["metal2"] if r[3] > u(4.5) and r[0] >= u(2.2)]:
-        L.rects["metal2"].remove(r)
-    L.rect("met2", 2.30, 2.07, 2.50, yq)
-    pc(L, 2.35, yq)
-    L.contact("mcon", 2.35, yq)
-    via_m1_m2(L, 2.35, yq)
-    L.contact("mcon", 1.30, yq)
-    via_m1_m2(L, 1.30, yq)
-    pc(L, 3.0, yq)
-    L.contact("mcon", 3.0, yq)
-    via_m1_m2(L, 3.0, yq)
-    wire(L, "met2", [(1.30, yq), (1.30, 5.0), (3.0, 5.0), (3.0, yq)], 0.2)
+    remove("locali", 6.735, 3.835, 6.905, 4.345)        # A track -> MDP gate contact
+    remove("metal2", 2.34, 4.9, 9.87, 5.1)              # A_N bar to the MDN drop
+    remove("metal2", 9.67, 4.16, 9.87, 5.1)             # A_N drop onto the MDN gate contact
+    L.rect("met2", 2.34, 4.9, 6.92, 5.1)
+    L.contact("mcon", 6.82, yq)                          # A_N onto the MDP gate contact
+    via_m1_m2(L, 6.82, yq)
+    L.rect("met2", 6.72, yq, 6.92, 5.1)
+    L.contact("mcon", 5.00, 3.92)                        # A: via stack on its li1 track
+    via_m1_m2(L, 5.00, 3.92)
+    wire(L, "met2", [(5.00, 3.92), (5.00, 1.60), (9.77, 1.60), (9.77, yq)], 0.2)
     return L.text()
 
 
 def test_scl2_a_and_a_n_swapped_at_the_pair():
-    if "lsup_scl_2" not in LOGIC:
-        pytest.skip("lsup_scl_2 is not signed off yet")
-    src = damaged_copy("lsup_scl_2", "scl2_swap", scl2_pair_swapped)
-    r = signoff("lsup_scl_2", celldir=src, work=DAMAGE / "scl2_swap" / "work", corners=("tt",))
-    c = r["checks"]
-    assert c["magic_drc_abut"]["ok"] and c["klayout_drc"]["ok"], "the swap must be DRC-clean"
-    assert not c["lvs"]["ok"], c["lvs"]
-    assert not c["extracted_test"]["ok"], c["extracted_test"]
+    with Record("scl2_swap", "lsup_scl_2", "A re-routed to the MDN (A_N) gate strap and A_N to the MDP (A) gate strap (met2)",
+                ["lvs", "extracted_test_tt"], named="scl2_swap") as rec:
+        src = damaged_copy("lsup_scl_2", "scl2_swap", scl2_pair_swapped)
+        r = signoff("lsup_scl_2", celldir=src, work=DAMAGE / "scl2_swap" / "work", corners=("tt",))
+        signoff_checks(rec, r)
+        c = r["checks"]
+        assert c["magic_drc_abut"]["ok"] and c["klayout_drc"]["ok"], "the swap must be DRC-clean"
+        assert not c["lvs"]["ok"], c["lvs"]
+        assert not c["extracted_test"]["ok"], c["extracted_test"]
 
 
 def cc1_tail_cut(text):
@@ -70,10 +70,46 @@ def cc1_tail_cut(text):
 
 
 def test_cc1_tail_source_node_cut():
-    if "lsup_cc_1" not in LOGIC:
-        pytest.skip("lsup_cc_1 is not signed off in CI yet")
-    src = damaged_copy("lsup_cc_1", "cc1_tailcut", cc1_tail_cut)
-    r = signoff("lsup_cc_1", celldir=src, work=DAMAGE / "cc1_tailcut" / "work", corners=("tt",))
-    c = r["checks"]
-    assert not c["lvs"]["ok"], c["lvs"]
-    assert not c["extracted_test"]["ok"], c["extracted_test"]
+    with Record("cc1_tailcut", "lsup_cc_1", "the only mcon joining MTAIL's drain to the tail wiring removed",
+                ["lvs", "extracted_test_tt"], classes=["cut"], named="cc1_tailcut") as rec:
+        src = damaged_copy("lsup_cc_1", "cc1_tailcut", cc1_tail_cut)
+        r = signoff("lsup_cc_1", celldir=src, work=DAMAGE / "cc1_tailcut" / "work", corners=("tt",))
+        signoff_checks(rec, r)
+        c = r["checks"]
+        assert not c["lvs"]["ok"], c["lvs"]
+        assert not c["extracted_test"]["ok"], c["extracted_test"]
+
+
+def netgen_short(report_text):
+    """(short found, reason): netgen's top-level verdict is a failure, and in its top-level pin table the
+    schematic has both VDDL and VPB while the layout has only one of them (the other is '(no pin, node is
+    VPB)' or '(no matching pin)'): the two supplies are one net in the layout."""
+    final = report_text.rsplit("Final result:", 1)[-1].strip().splitlines()[:1]
+    table = report_text.rsplit("Subcircuit pins:", 1)[-1].split("Final result:")[0]
+    left, right = set(), set()
+    for ln in table.splitlines():
+        if "|" not in ln or ln.startswith(("Circuit", "---")):
+            continue
+        a, b = (x.replace("**Mismatch**", "").strip() for x in ln.split("|", 1))
+        left.add(a)
+        right.add(b)
+    lay_ports = {n for n in left if not n.startswith("(")}
+    ok = (final != ["Circuits match uniquely."] and {"VDDL", "VPB"} <= right
+          and len({"VDDL", "VPB"} & lay_ports) == 1)
+    node = sorted(n for n in left if n.startswith("(no pin"))
+    return ok, (f"final: {final}; layout pins {sorted(lay_ports)} {node}; "
+                f"schematic pins {sorted(n for n in right if not n.startswith('('))}")
+
+
+@pytest.mark.parametrize("cell", nwell_cells())
+def test_vddl_and_vpwr_nwells_merged(cell):
+    text, what = nwell_bridge(mag_text(cell))
+    with Record("nwell_merge", cell, what, ["netgen_short"], named="nwell_merge") as rec:
+        src = damaged_copy(cell, f"nwell_merge_{cell}", lambda _t: text)
+        work = DAMAGE / f"nwell_merge_{cell}" / "work"
+        r = signoff(cell, celldir=src, work=work, corners=())
+        signoff_checks(rec, r)
+        ok, why = netgen_short((work / "lvs.out").read_text())
+        rec.check("netgen_short", ok, why)
+        assert ok, why
+        assert not r["checks"]["lvs"]["ok"]

@@ -1,12 +1,17 @@
 """Liberty: regenerated equals committed, OpenSTA reads it cleanly and times a netlist of our and kit
 cells, our lint of the two-supply attributes, and one arc per cell re-simulated within 10 %."""
+import fcntl
+import json
+import os
 import re
 import subprocess
 
 import pytest
 
 from conftest import ROOT, cells_in_makefile
+from flow.damage import Record
 from flow.liberty import lint, resim
+from flow.liberty.lint import parse, sub
 from flow.liberty.write_lib import lib_name
 
 CORNERS = ("tt", "ss")
@@ -73,21 +78,74 @@ def test_lint_catches_missing_attributes(tmp_path):
         assert any("two supply domains" in e for e in lint.lint(bad))
 
 
+# one id per pytest run, shared by the xdist workers: each cell's arc is simulated once per run
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"pid{os.getpid()}"
+
+
+def resimulated(cell):
+    """resim.check_cell on the committed tt Liberty, once per pytest run (under a lock: both tests below
+    use it, and check_cell's work folder is per cell)."""
+    d = ROOT / "build" / "resim"
+    d.mkdir(parents=True, exist_ok=True)
+    res_file = d / f"{cell}.result.json"
+    with open(d / f"{cell}.lock", "a+") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if res_file.exists():
+            r = json.loads(res_file.read_text())
+            if r["run"] == RUN_ID:
+                return r["arc"], r["res"]
+        _, arc, res = resim.check_cell((str(ROOT / "lib" / LIBS["tt"]), "tt", cell))
+        res = {t: {k: (bool(v) if k == "ok" else float(v)) for k, v in r.items()} for t, r in res.items()}
+        res_file.write_text(json.dumps({"run": RUN_ID, "arc": arc, "res": res}))
+        return arc, res
+
+
 @pytest.mark.parametrize("cell", TIMED)
 def test_arc_resimulates_within_10_percent(cell):
-    _, arc, res = resim.check_cell((str(ROOT / "lib" / LIBS["tt"]), "tt", cell))
+    arc, res = resimulated(cell)
     assert all(r["ok"] for r in res.values()), (arc, res)
 
 
-def test_halved_delay_is_caught(tmp_path):
-    cell = TIMED[0] if TIMED else pytest.skip("no timed cell yet")
-    text = (ROOT / "lib" / LIBS["tt"]).read_text()
+def halve_cell_rise(text, cell, inp, out):
+    """The Liberty text with every value of cell's out<-inp cell_rise table halved."""
     start = text.index(f'cell ("{cell}")')
-    i = text.index("cell_rise", start)
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    p = text.index(f'pin ("{out}")', start, end)
+    t = p
+    while True:
+        t = text.index("timing ()", t + 1, end)
+        nxt = text.find("timing ()", t + 1, end)
+        block_end = end if nxt < 0 else nxt
+        if f'related_pin : "{inp}";' in text[t:block_end]:
+            break
+    i = text.index("cell_rise", t, block_end)
     j = text.index("values(", i)
     k = text.index(");", j)
     halved = re.sub(r"[-+0-9.eE]+", lambda m: f"{float(m.group(0)) / 2:.6g}", text[j + 7:k])
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text[:j + 7] + halved + text[k:])
-    _, arc, res = resim.check_cell((str(bad), "tt", cell))
-    assert not res["cell_rise"]["ok"], res
+    return text[:j + 7] + halved + text[k:]
+
+
+@pytest.mark.parametrize("cell", TIMED)
+def test_halved_delay_is_caught(cell):
+    """The re-simulated arc (simulated once per run, see resimulated) against a Liberty copy whose
+    cell_rise table of that arc is halved: the re-simulation check must fail on it."""
+    arc, res = resimulated(cell)
+    inp, out = arc.split("->")
+    text = (ROOT / "lib" / LIBS["tt"]).read_text()
+    with Record("libhalf", cell, f"tt Liberty copy: every value of the {arc} cell_rise table halved",
+                ["arc_resim"], classes=["libhalf"]) as rec:
+        bad = ROOT / "build" / "damage" / f"libhalf_{cell}" / LIBS["tt"]
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(halve_cell_rise(text, cell, inp, out))
+        lib = parse(bad.read_text())
+        c = [x for x in sub(lib, "cell") if x["args"][0] == cell][0]
+        pin = [p for p in sub(c, "pin") if p["args"][0] == out][0]
+        timing = [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
+        lib_v = resim.table_value(timing, "cell_rise", *resim.POINT)
+        sim = res["cell_rise"]["sim"]
+        err = abs(lib_v - sim) / sim
+        caught = err > resim.TOL
+        rec.check("arc_resim", caught, f"{arc} cell_rise: halved Liberty {lib_v:.5g} ns vs re-simulated "
+                  f"{sim:.5g} ns, error {err * 100:.0f} % (limit {resim.TOL * 100:.0f} %)")
+        assert caught, (lib_v, sim, err)

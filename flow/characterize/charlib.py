@@ -56,12 +56,15 @@ def arc_deck(spec, cell, netlist, corner, arc, points):
     lines.append(f"Xdut {' '.join(node.get(p, p) for p in ports)} {cell}")
     for oo in spec["outputs"]:
         lines.append(f"Cl_{oo} {oo} 0 {{cl}}" if oo == o else f"Cl_{oo} {oo} 0 0.005p")
+    # max time step: 0.01 ns, or 1/2500 of the state window for slow 0.5 V cells (their output
+    # edges last several ns; PWL breakpoints still land on the input ramp's corners)
+    tmax = max(0.01, W / 2500)
     rise_in_out = "rise" if unate == "positive_unate" else "fall"
     fall_in_out = "fall" if unate == "positive_unate" else "rise"
     ctl = [".control", "set noaskquit"]
     for k, (sl, cl) in enumerate(points):
         ctl += [f"alterparam slew={sl}n", f"alterparam cl={cl}p", "reset",
-                f"tran {min(sl, 0.05) / 5:.4f}n {t2 + W}n"]
+                f"tran {tmax:.4f}n {t2 + W}n 0 {tmax:.4f}n"]
         for edge, t0, oe in (("r", t1, rise_in_out), ("f", t2, fall_in_out)):
             ie = "rise" if edge == "r" else "fall"
             ctl.append(f"meas tran d{edge}_{k} trig v({inp}) val={vin / 2} {ie}=1 from={t0 - 0.5}n "

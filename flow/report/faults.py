@@ -18,10 +18,14 @@ CHECK_NAMES = {"magic_drc": "Magic DRC", "klayout_drc": "KLayout deck", "lvs": "
 
 
 def load():
-    recs = []
-    for f in sorted(FAULTS.glob("*.json")):
-        recs.append(json.loads(f.read_text()))
-    return recs
+    """The records of the latest pytest run (the run id of the newest record file); older runs' records
+    are left out, so a fault test that did not run this time shows as NOT RUN."""
+    files = sorted(FAULTS.glob("*.json"), key=lambda f: f.stat().st_mtime)
+    if not files:
+        return []
+    recs = [json.loads(f.read_text()) for f in files]
+    last = recs[-1].get("run")
+    return sorted((r for r in recs if r.get("run") == last), key=lambda r: (r["fault"], r["cell"]))
 
 
 def caught_by(rec):
@@ -73,9 +77,11 @@ def build(recs):
     md += ["", "## Damage classes", "",
            "A class applies to a cell as follows: spacing cut and LEF pin moved: every cell; only contact removed: "
            "every cell with a contact whose removal splits a net into parts that each reach a device, a well or a "
-           "port (fill cells have none; in tap, with no devices, the part cut off is the well, seen by tap's own "
-           "extracted test); inputs swapped: logic cells with two inputs; inner node cut: logic cells with one "
-           "input; Liberty delay halved: the cells in `LIBERTY_CELLS`.", ""]
+           "port, other than parts joined by a same-named port (fill cells have none; in tap, with no devices, the "
+           "part cut off is the n-well, seen by tap's own extracted test); inputs swapped: logic cells with two "
+           "inputs whose exchange changes the function; inner node cut: the other logic cells (one input, or a "
+           "symmetric function such as isohi_1's A | ISO, where a swap does not change the function); "
+           "Liberty delay halved: the cells in `LIBERTY_CELLS`.", ""]
     for cls, title in CLASSES.items():
         md += [f"### {title}", "", "| cell | damage | expected to fail | failed checks | verdict | s | reason |",
                "|---|---|---|---|---|---|---|"]
