@@ -9,8 +9,8 @@ export PYTHONPATH := $(CURDIR)
 JOBS     ?= $(shell nproc)
 TIMED    := $(PY) -m flow.ci_timing run
 
-.PHONY: faults-report not-kit all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build views views-build
-all: cells template-check block report
+.PHONY: blocks vmin faults-report not-kit all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build views views-build
+all: cells template-check blocks report
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -36,9 +36,19 @@ lef: venv
 	for c in $(CELLS); do $(PY) -c 'import sys; from flow.lef.merge import macro; print(macro(open(sys.argv[1]).read()), end="")' build/$$c/$$c.lef > lib/lef/$$c.lef; done
 	$(PY) -m flow.lef.merge lib/vuscel.lef $(foreach c,$(CELLS),lib/lef/$(c).lef)
 
-# --- routed block of kit cells with our physical cells --------------------------------
+# --- blocks: routed (physical, array32, allcells) and simulated (chain, rings) -----------
 block: venv
 	$(PY) -m flow.pnr.block blocks/physical
+blocks: venv
+	-$(PY) -m flow.pnr.block blocks/physical
+	-$(PY) -m flow.pnr.block blocks/array32
+	-$(PY) -m flow.pnr.block blocks/allcells
+	-$(PY) -m blocks.chain.bench
+	-$(PY) -m blocks.rings.bench
+	$(PY) -m flow.report.blocks
+# ring oscillators against VDDL (25 mV steps): reports/rings_vmin.md and .png
+vmin: venv
+	$(PY) -m blocks.rings.bench --vmin
 
 # measurements behind the reports first (each writes build/), then the Markdown from them
 report: venv loadmodel transfer vmin-cells vmin-kit
@@ -72,11 +82,10 @@ test: venv
 	$(PY) -m flow.ci_timing report build/ci_timing.md
 
 # --- Liberty (both corners) from the extracted netlists ---------------------------------
-# cells characterized into lib/*.lib (the level shifters join once their slow 0.5 V arcs are
-# characterized within the CI budget)
-LIBERTY_CELLS := isolo_1 isohi_1
+# every full-swing logic cell is timed; scldly_1 (differential low-swing) is listed untimed
+LIBERTY_CELLS := isolo_1 isohi_1 lsdn_1 lsdn_2 lsup_mir_1 lsupiso_1 lsup_scl_1 lsup_scl_2 lsup_scl_4 lsup_cc_1 lsup_cc_2
 liberty-build: venv
-	$(PY) -m flow.characterize.run build/lib $(LIBERTY_CELLS) --physical $(PHYSICAL)
+	$(PY) -m flow.characterize.run build/lib $(LIBERTY_CELLS) --untimed scldly_1 --physical $(PHYSICAL)
 liberty: liberty-build
 	cp build/lib/*.lib lib/
 

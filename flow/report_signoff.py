@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 COLS = [("Magic DRC taps", "magic_drc_tapbench"), ("Magic DRC abut", "magic_drc_abut"),
-        ("KLayout DRC", "klayout_drc"), ("LVS", "lvs"), ("extracted test", "extracted_test"),
+        ("KLayout DRC", "klayout_drc"), ("implant edges", "implant_edges"), ("LVS", "lvs"), ("extracted test", "extracted_test"),
         ("LEF", "lef"), ("layout regen", "layout_regen")]
 
 

@@ -14,7 +14,7 @@ import sys
 import time
 from pathlib import Path
 
-from flow.drc import benches, klayout_drc
+from flow.drc import benches, implant_edges, klayout_drc
 from flow.layout.gen import load_generator
 from flow.lef.merge import macro as lef_macro
 from flow.lvs import lvs
@@ -119,6 +119,13 @@ def signoff(cell, celldir=None, work=None, corners=("tt", "ss")):
                               "rules": dict(counts)}
     except (RuntimeError, FileNotFoundError) as e:
         chk["klayout_drc"] = {"ok": False, "error": str(e)}
+
+    # 3b. template rule on the cell's GDS: threshold implants off the top/bottom edges
+    try:
+        errs = implant_edges.check(work / f"{cell}.gds", cell)
+        chk["implant_edges"] = {"ok": not errs, "errors": errs}
+    except (RuntimeError, FileNotFoundError) as e:
+        chk["implant_edges"] = {"ok": False, "error": str(e)}
 
     # 4. LVS against the xschem netlist
     try:

@@ -35,6 +35,13 @@ EDGE_LI_KEEPOUT = 0.085
 EDGE_PC_KEEPOUT = 0.37
 
 
+# Threshold implants (LVTN 125/44, HVTP 78/44; spacing 0.38) keep half their spacing from the top and
+# bottom edges, so two cells facing each other across a VGND rail (each cell's GDS merged on its own in
+# a routed block) keep lvtn.2 / hvtp.2.
+IMPLANT_EDGE_KEEPOUT = 0.19
+IMPLANT_LAYERS = {"lvtn": (125, 44), "hvtp": (78, 44)}
+
+
 # VDDL: met2 bar across the cell.  Its centre sits on met3 track 0.34 + n*0.68 in both
 # orientations (R0: 1.02, MX: 5.44-1.02 = 4.42), so a pdngen met3 stripe reaches it either way.
 VDDL_Y = 1.02

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CELLS, ROOT
 
-CHECKS = ["layout_regen", "magic_drc_tapbench", "magic_drc_abut", "klayout_drc", "lvs",
+CHECKS = ["layout_regen", "magic_drc_tapbench", "magic_drc_abut", "klayout_drc", "implant_edges", "lvs",
           "extracted_test", "lef"]
 
 

@@ -91,3 +91,20 @@ def test_li1_at_the_edge_outside_a_rail_strip_fails(tmp_path):
     bad.write_text(mag.replace("<< locali >>\n", "<< locali >>\nrect 0 600 40 640\n", 1))
     errs = check(ROOT / "lib/lef/isolo_1.lef", bad)
     assert any("within 0.085 um of the cell edge" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("y0, ok", [(0.09, False), (0.19, True), (5.0, False)])
+def test_implant_edge_check(tmp_path, y0, ok):
+    """an LVTN box 0.78 tall at y0 in a cell drawn at test time: only 0.19..5.25 passes"""
+    import subprocess
+    from flow.drc import implant_edges
+    gds = tmp_path / "imp.gds"
+    rb = tmp_path / "mk.rb"
+    rb.write_text(f"""ly = RBA::Layout.new; ly.dbu = 0.001; c = ly.create_cell("imp")
+c.shapes(ly.layer(125, 44)).insert(RBA::Box.new(270, {round(y0 * 1000)}, 1130, {round((y0 + 0.78) * 1000)}))
+c.shapes(ly.layer(235, 4)).insert(RBA::Box.new(0, 0, 1840, 5440))
+ly.write("{gds}")
+""")
+    subprocess.run(["klayout", "-b", "-r", str(rb)], check=True, capture_output=True)
+    errs = implant_edges.check(gds, "imp")
+    assert (not errs) == ok, errs

@@ -1,10 +1,15 @@
-// Block with every signed-off Vuscel logic cell among kit cells (cells join as they are signed off).
-// Cross-domain path: lsdn (1.8 V -> VDDL) then an up-shifter back to 1.8 V.
-module allcells (clk, a, iso, q, u);
+// Block with every Vuscel cell among kit cells.
+// Cross-domain paths: lsdn_1/lsdn_2 (1.8 V -> VDDL) feed every up-shifter topology back to 1.8 V
+// (mir, iso, scl 1/2/4, cc 1/2); isolo/isohi clamp a 1.8 V signal; the physical cells (tap, decap,
+// fill_1/2/4) are instantiated so that each is in the routed block, not only where the filler step
+// happens to find room.  scldly_1 (VPWR, low-swing differential) is driven by a kit inverter pair
+// and loaded by a second scldly_1, whose low-swing outputs leave the block as dx/dxn.
+module allcells (clk, a, iso, q, u, dx, dxn);
   input clk, a, iso;
   output [3:0] q;
-  output [1:0] u;
-  wire ar, an, i0, i1, dl0, dl1;
+  output [6:0] u;
+  output dx, dxn;
+  wire ar, an, i0, i1, dl0, dl1, sn, sp, d0, d0n;
   sky130_fd_sc_hd__dfxtp_1 ff0 (.CLK(clk), .D(a), .Q(ar));
   sky130_fd_sc_hd__inv_1 inv0 (.A(ar), .Y(an));
   isolo_1 u_isolo (.A(ar), .ISO(iso), .X(i0));
@@ -13,10 +18,22 @@ module allcells (clk, a, iso, q, u);
   lsdn_2 u_lsdn2 (.A(an), .X(dl1));
   lsup_mir_1 u_mir (.A(dl0), .X(u[0]));
   lsupiso_1 u_upiso (.A(dl1), .ISO(iso), .X(u[1]));
+  lsup_scl_1 u_scl1 (.A(dl0), .X(u[2]));
+  lsup_scl_2 u_scl2 (.A(dl1), .X(u[3]));
+  lsup_scl_4 u_scl4 (.A(dl0), .X(u[4]));
+  lsup_cc_1 u_cc1 (.A(dl1), .X(u[5]));
+  lsup_cc_2 u_cc2 (.A(dl0), .X(u[6]));
   sky130_fd_sc_hd__dfxtp_1 ff1 (.CLK(clk), .D(i0), .Q(q[0]));
   sky130_fd_sc_hd__dfxtp_1 ff2 (.CLK(clk), .D(i1), .Q(q[1]));
   sky130_fd_sc_hd__buf_2 b0 (.A(i0), .X(q[2]));
   sky130_fd_sc_hd__buf_2 b1 (.A(i1), .X(q[3]));
+  sky130_fd_sc_hd__inv_1 u_sinv0 (.A(ar), .Y(sn));
+  sky130_fd_sc_hd__inv_1 u_sinv1 (.A(sn), .Y(sp));
+  scldly_1 u_dly0 (.A(sp), .A_N(sn), .X(d0), .X_N(d0n));
+  scldly_1 u_dly1 (.A(d0), .A_N(d0n), .X(dx), .X_N(dxn));
   decap dc0 ();
   tap tp0 ();
+  fill_1 fl1 ();
+  fill_2 fl2 ();
+  fill_4 fl4 ();
 endmodule

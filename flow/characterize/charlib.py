@@ -12,10 +12,41 @@ from pathlib import Path
 from flow.characterize.logic_bench import levels, subckt_ports
 from flow.characterize.ngspice import measures, models_line, run
 
-SLEWS_NS = (0.05, 0.2, 0.6, 1.5, 4.0)          # 20-80 % input transition
+SLEWS_NS = (0.05, 0.2, 0.6, 1.5, 4.0)          # 20-80 % input transition of a VPWR (1.8 V) pin
+# a VDDL pin at 0.5 V is driven by a VDDL cell whose edges are tens of ns at ss: its own grid
+SLEWS_VDDL_NS = {"tt": (0.1, 0.5, 2.0, 6.0, 15.0), "ss": (0.5, 2.0, 6.0, 15.0, 40.0)}
 LOADS_PF = (0.0005, 0.002, 0.006, 0.015, 0.04)
 SLEW_LO, SLEW_HI = 0.2, 0.8
 WINDOW_NS = {"tt": 25.0, "ss": 60.0}
+
+
+def slews(spec, inp, corner):
+    return SLEWS_VDDL_NS[corner] if spec["inputs"][inp] == "VDDL" else SLEWS_NS
+
+
+def input_pwl(inp, corner, vin, t1, t2, level):
+    """PWL source of an input pin. VPWR pins: a linear ramp (slew/0.6 from 0 to 100 %). VDDL pins: the
+    normalized output edge of the library's VDDL driver (lsdn_1, see driver.py) scaled to the slew,
+    because a 0.5 V subthreshold edge has a long tail that a linear ramp misses."""
+    if level != "VDDL":
+        return f"V{inp} {inp} 0 PWL(0 0 {t1}n 0 '{t1}n+ramp' {vin} {t2}n {vin} '{t2}n+ramp' 0)"
+    from flow.characterize.driver import shape
+    sh = shape(corner)
+    pts = ["0 0"]
+    for t0, edge in ((t1, "rise"), (t2, "fall")):
+        taus, fracs = sh[edge]
+        for tau, f in zip(taus, fracs):
+            pts.append(f"'{t0}n+{tau - taus[0]:.5f}*slew' {f * vin:.5f}")
+    return f"V{inp} {inp} 0 PWL({' '.join(pts)})"
+
+
+def edge_span(corner, level):
+    """length of an input edge in units of its 20-80 % slew"""
+    if level != "VDDL":
+        return 1 / 0.6
+    from flow.characterize.driver import shape
+    taus = shape(corner)["rise"][0]
+    return taus[-1] - taus[0]
 
 
 def arcs(spec):
@@ -44,21 +75,23 @@ def arc_deck(spec, cell, netlist, corner, arc, points):
     vin = lv[spec["inputs"][inp]]
     vout = lv[spec["outputs"][o]]
     W = spec.get("window_ns", {}).get(corner, WINDOW_NS[corner] * spec.get("state_scale", 1))
+    level = spec["inputs"][inp]
+    W += edge_span(corner, level) * max(sl for sl, _ in points)     # room for the slowest input edge
     t1, t2 = 1.0, 1.0 + W
     lines = [f"* {cell} arc {inp}->{o} {corner}", models_line(corner), f".include {netlist}",
              ".param slew=0.1n cl=0.005p", ".param ramp='slew/0.6'"]
     for s in supplies:
         lines.append(f"V{s} {s} 0 DC {lv[s]}")
-    lines.append(f"V{inp} {inp} 0 PWL(0 0 {t1}n 0 '{t1}n+ramp' {vin} {t2}n {vin} '{t2}n+ramp' 0)")
+    lines.append(input_pwl(inp, corner, vin, t1, t2, level))
     for q, v in fixed.items():
         lines.append(f"V{q} {q} 0 DC {v * lv[spec['inputs'][q]]}")
     node = {"VGND": "0", "VPB": "VPWR" if "VPWR" in ports else "0", "VNB": "0"}
     lines.append(f"Xdut {' '.join(node.get(p, p) for p in ports)} {cell}")
     for oo in spec["outputs"]:
         lines.append(f"Cl_{oo} {oo} 0 {{cl}}" if oo == o else f"Cl_{oo} {oo} 0 0.005p")
-    # max time step: 0.01 ns, or 1/2500 of the state window for slow 0.5 V cells (their output
-    # edges last several ns; PWL breakpoints still land on the input ramp's corners)
-    tmax = max(0.01, W / 2500)
+    # max time step: 1/1000 of the state window (ngspice still refines at every PWL corner and
+    # fast edge; W/2500 and W/500 gave the same delays within 0.3 % on lsup_mir_1 ss)
+    tmax = W / 1000
     rise_in_out = "rise" if unate == "positive_unate" else "fall"
     fall_in_out = "fall" if unate == "positive_unate" else "rise"
     ctl = [".control", "set noaskquit"]
@@ -82,7 +115,7 @@ def arc_deck(spec, cell, netlist, corner, arc, points):
 
 def char_arc(spec, cell, netlist, corner, arc, workdir, points=None):
     """Simulate one arc on a list of (slew_ns, load_pf) points; return per-point results."""
-    points = points or [(s, c) for s in SLEWS_NS for c in LOADS_PF]
+    points = points or [(s, c) for s in slews(spec, arc[0], corner) for c in LOADS_PF]
     text, supplies, vin, vout, out_on_rise = arc_deck(spec, cell, netlist, corner, arc, points)
     tag = f"{cell}_{arc[0]}_{arc[1]}_{corner}"
     m = measures(run(text, workdir, tag))

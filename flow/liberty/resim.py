@@ -39,11 +39,13 @@ def check_cell(args):
     pin = [p for p in sub(c, "pin") if p["args"][0] == out][0]
     timing = [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
     net = str(ROOT / "build" / cell / "rc" / f"{cell}.rc.spice")
+    sl = charlib.slews(spec, inp, corner)
+    point = (round((sl[1] * sl[2]) ** 0.5, 4), POINT[1])     # off-grid in both indices
     sim = charlib.char_arc(spec, cell, net, corner, arc, ROOT / "build" / "resim" / cell / corner,
-                           points=[POINT])[0]
+                           points=[point])[0]
     res = {}
     for key, tab in (("rise_delay", "cell_rise"), ("fall_delay", "cell_fall")):
-        lib_v = table_value(timing, tab, *POINT)
+        lib_v = table_value(timing, tab, *point)
         err = abs(lib_v - sim[key]) / sim[key]
         res[tab] = {"lib": round(lib_v, 5), "sim": round(sim[key], 5), "err": round(err, 4), "ok": err <= TOL}
     return cell, f"{inp}->{out}", res

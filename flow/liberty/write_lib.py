@@ -3,7 +3,7 @@
 data: {cell: {"area", "spec", "kind", "arcs": [{"arc": (in, out, fixed, unate), "table": [...]}],
               "leakage": [...], "cin": {pin: pF}}}
 """
-from flow.characterize.charlib import LOADS_PF, SLEWS_NS, SLEW_HI, SLEW_LO
+from flow.characterize.charlib import LOADS_PF, SLEWS_NS, SLEWS_VDDL_NS, SLEW_HI, SLEW_LO
 from flow.characterize.ngspice import CORNERS
 
 
@@ -21,17 +21,19 @@ def row(vals):
     return '"' + ", ".join(fmt(v) for v in vals) + '"'
 
 
-def table(name, template, values):
-    """values: 5x5, [slew][load]"""
+def table(name, template, values_slews):
+    """values: 5x5, [slew][load]; the slews of this arc's input pin"""
+    values, slews = values_slews
     rows = ", \\\n".join("          " + row(r) for r in values)
     return (f"        {name} (\"{template}\") {{\n"
-            f"          index_1({row(SLEWS_NS)});\n          index_2({row(LOADS_PF)});\n"
+            f"          index_1({row(slews)});\n          index_2({row(LOADS_PF)});\n"
             f"          values( \\\n{rows});\n        }}\n")
 
 
 def grid(tab, key):
     by = {(r["slew"], r["load"]): r[key] for r in tab}
-    return [[by[(s, c)] for c in LOADS_PF] for s in SLEWS_NS]
+    slews = sorted({r["slew"] for r in tab})
+    return [[by[(s, c)] for c in LOADS_PF] for s in slews], slews
 
 
 def pg_pins(ports):
@@ -174,7 +176,7 @@ library ("{name}") {{
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_inout_pin_cap : 0;
-  default_max_transition : {max(SLEWS_NS)};
+  default_max_transition : {max(max(SLEWS_NS), max(SLEWS_VDDL_NS[corner]))};
   voltage_map (VPWR, {vpwr});
   voltage_map (VDDL, {vddl});
   voltage_map (VGND, 0);

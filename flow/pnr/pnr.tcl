@@ -35,6 +35,10 @@ add_pdn_stripe -grid vddl -layer met3 -width 0.48 -pitch 5.44 -offset 4.42 -nets
 add_pdn_stripe -grid vddl -layer met4 -width 1.6 -pitch 27.14 -offset 6.0 -nets {VDDL}
 add_pdn_connect -grid vddl -layers {met3 met4}
 
+# cells whose VPWR n-well is cut by their VDDL island (NWELL_BREAKERS, from block.py) get one free
+# site on each side, filled below with a kit tap so that the n-well piece on either side is tapped
+set breakers [expr {[info exists env(NWELL_BREAKERS)] ? $env(NWELL_BREAKERS) : {}}]
+if {[llength $breakers]} { set_placement_padding -masters $breakers -left 1 -right 1 }
 global_placement -density 0.45 -skip_io
 detailed_placement
 check_placement -verbose
@@ -54,6 +58,41 @@ foreach inst [$block getInsts] {
   }
 }
 puts "DH_PLACED $ndh DH_ODD_ROW $odd"
+
+# a kit tap (in the cell's lower, R0 half row) against both sides of every n-well breaker
+set tapm [[ord::get_db] findMaster sky130_fd_sc_hd__tapvpwrvgnd_1]
+set tw [$tapm getWidth]
+set core [$block getCoreArea]
+set boxes {}
+foreach inst [$block getInsts] {
+  set bb [$inst getBBox]
+  lappend boxes [list [$bb xMin] [$bb yMin] [$bb xMax] [$bb yMax]]
+}
+set ntap 0
+set untapped 0
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getName] ni $breakers} continue
+  set bb [$inst getBBox]
+  set y [$bb yMin]
+  foreach x [list [expr {[$bb xMin] - $tw}] [$bb xMax]] {
+    set free [expr {$x >= [$core xMin] && $x + $tw <= [$core xMax]}]
+    foreach b $boxes {
+      lassign $b bx0 by0 bx1 by1
+      if {$bx0 < $x + $tw && $x < $bx1 && $by0 < $y + [$tapm getHeight] && $y < $by1} { set free 0; break }
+    }
+    if {!$free} { incr untapped; puts "NWELL_SIDE_UNTAPPED [$inst getName] x=$x"; continue }
+    set t [odb::dbInst_create $block $tapm "nwtap_$ntap"]
+    $t setOrient R0
+    $t setLocation $x $y
+    $t setPlacementStatus FIRM
+    lappend boxes [list $x $y [expr {$x + $tw}] [expr {$y + [$tapm getHeight]}]]
+    incr ntap
+  }
+}
+puts "NWELL_TAPS $ntap NWELL_SIDES_UNTAPPED $untapped"
+# the padding sites now hold the taps
+if {[llength $breakers]} { set_placement_padding -masters $breakers -left 0 -right 0 }
+check_placement
 
 pdngen -skip_trim
 # pdngen cannot reach a standard-cell pin: drop a met2-met3 via on each VDDL pin, into VDDL's stripe
@@ -91,3 +130,12 @@ foreach inst [$block getInsts] { dict incr counts [[$inst getMaster] getName] }
 foreach {m n} $counts { puts "MASTER $m $n" }
 write_def $out/$design.def
 write_verilog -include_pwr_gnd $out/${design}_pg.v
+# netlist for OpenSTA: logic instances only (fillers and taps have no timing and no Liberty entry)
+set phys {}
+foreach m [[ord::get_db] getLibs] {
+  foreach master [$m getMasters] {
+    set n [$master getName]
+    if {[regexp {^(sky130_fd_sc_hd__(fill|tapvpwrvgnd|decap)_\d+|fill_\d+|tap|decap)$} $n]} { lappend phys $n }
+  }
+}
+write_verilog -remove_cells $phys $out/$design.v
