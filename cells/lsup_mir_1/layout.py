@@ -34,7 +34,7 @@ ISL = (1.46, 3.42)
 MIP_X0, MIP_Y0, MIP_W = 1.64, 1.88, 0.42
 TAP_Y = (0.815, 1.055)            # n-tap (0.41 wide): island bottom 0.635 = the template's y keep-in
 # bottom-band nMOS strip
-NB_X0, NB_Y0, NB_W = 3.76, 0.36, 0.42
+NB_X0, NB_Y0, NB_W = 3.76, 0.37, 0.42
 # lower pMOS row
 LP_Y0, LP_W = 1.88, 0.42
 # upper pMOS row / top band
@@ -117,7 +117,7 @@ def build():
     for x in (g0, g1, g2, g3):
         li_col(L, x, 0.0, mn_a.li_span()[1])
     # A strap above MN1 + MIN; A contact (the pin) over the first VGND column
-    ya = snap(ytop + 0.21 + 0.085)                    # 1.075
+    ya = snap(ytop + 0.20 + 0.085)                    # 1.075 (licon 0.20 from the diffusion)
     ys = (snap(ya - 0.135), snap(ya + 0.135))
     for f in (mn_1, mn_a):
         for gx in f.gate_x:

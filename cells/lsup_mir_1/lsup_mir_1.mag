@@ -10,17 +10,17 @@ rect 1064 127 1456 496
 rect 768 908 1688 1028
 rect 1528 60 1688 180
 << ndiff >>
-rect 36 72 96 156
-rect 196 72 256 156
+rect 36 74 96 158
+rect 196 74 256 158
 rect 236 932 298 1016
 rect 328 932 390 1016
-rect 356 72 416 156
-rect 486 72 546 156
+rect 356 74 416 158
+rect 486 74 546 158
 rect 534 895 594 1025
-rect 616 72 676 156
+rect 616 74 676 158
 rect 624 895 684 1025
-rect 776 72 836 156
-rect 936 72 996 156
+rect 776 74 836 158
+rect 936 74 996 158
 << pdiff >>
 rect 196 376 256 460
 rect 236 688 298 772
@@ -39,19 +39,19 @@ rect 1360 376 1420 460
 << nsubdiff >>
 rect 1219 163 1301 211
 << ndiffc >>
-rect 49 97 83 131
-rect 209 97 243 131
+rect 49 99 83 133
+rect 209 99 243 133
 rect 250 957 284 991
 rect 342 957 376 991
-rect 369 97 403 131
-rect 499 97 533 131
+rect 369 99 403 133
+rect 499 99 533 133
 rect 547 909 581 943
 rect 547 977 581 1011
-rect 629 97 663 131
+rect 629 99 663 133
 rect 637 909 671 943
 rect 637 977 671 1011
-rect 789 97 823 131
-rect 949 97 983 131
+rect 789 99 823 133
+rect 949 99 983 133
 << pdiffc >>
 rect 209 401 243 435
 rect 250 713 284 747
@@ -81,24 +81,24 @@ rect 594 376 624 460
 rect 594 672 624 772
 rect 684 376 714 460
 << nmoslvt >>
-rect 96 72 196 156
-rect 256 72 356 156
-rect 416 72 486 156
-rect 546 72 616 156
-rect 676 72 776 156
-rect 836 72 936 156
+rect 96 74 196 158
+rect 256 74 356 158
+rect 416 74 486 158
+rect 546 74 616 158
+rect 676 74 776 158
+rect 836 74 936 158
 << pmoslvt >>
 rect 1160 376 1230 460
 rect 1290 376 1360 460
 << poly >>
-rect 96 46 196 72
-rect 96 156 196 182
-rect 96 156 196 188
+rect 96 48 196 74
+rect 96 158 196 184
+rect 96 158 196 188
 rect 96 188 341 242
 rect 235 597 328 651
-rect 256 46 356 72
-rect 256 156 356 182
-rect 256 156 356 188
+rect 256 48 356 74
+rect 256 158 356 184
+rect 256 158 356 188
 rect 256 285 402 339
 rect 256 312 286 376
 rect 256 350 286 376
@@ -110,9 +110,9 @@ rect 298 772 328 932
 rect 298 906 328 932
 rect 298 1016 328 1042
 rect 308 188 374 242
-rect 416 46 486 72
-rect 416 156 486 182
-rect 416 156 486 188
+rect 416 48 486 74
+rect 416 158 486 184
+rect 416 158 486 188
 rect 416 188 1068 242
 rect 425 809 624 863
 rect 504 350 534 376
@@ -123,9 +123,9 @@ rect 504 646 534 672
 rect 504 772 534 798
 rect 504 772 534 809
 rect 531 497 597 551
-rect 546 46 616 72
-rect 546 156 616 182
-rect 546 156 616 188
+rect 546 48 616 74
+rect 546 158 616 184
+rect 546 158 616 188
 rect 594 350 624 376
 rect 594 460 624 486
 rect 594 460 624 497
@@ -134,15 +134,15 @@ rect 594 772 624 798
 rect 594 772 624 895
 rect 594 869 624 895
 rect 594 1025 624 1051
-rect 676 46 776 72
-rect 676 156 776 182
-rect 676 156 776 188
+rect 676 48 776 74
+rect 676 158 776 184
+rect 676 158 776 188
 rect 684 350 714 376
 rect 684 460 714 486
 rect 684 460 714 497
-rect 836 46 936 72
-rect 836 156 936 182
-rect 836 156 936 188
+rect 836 48 936 74
+rect 836 158 936 184
+rect 836 158 936 188
 rect 933 188 999 242
 rect 1038 188 1068 350
 rect 1038 310 1360 350
@@ -160,10 +160,10 @@ rect 949 198 983 232
 << locali >>
 rect 0 -17 1748 17
 rect 0 1071 1748 1105
-rect 49 0 83 147
-rect 49 81 83 147
-rect 209 81 243 147
-rect 209 101 243 641
+rect 49 0 83 149
+rect 49 83 83 149
+rect 209 83 243 149
+rect 209 103 243 641
 rect 209 385 243 451
 rect 235 607 301 641
 rect 250 697 284 763
@@ -180,16 +180,16 @@ rect 342 527 431 561
 rect 342 697 376 763
 rect 342 941 376 1007
 rect 342 941 376 1088
-rect 369 0 403 147
-rect 369 81 403 147
+rect 369 0 403 149
+rect 369 83 403 149
 rect 397 527 491 561
 rect 411 198 445 232
 rect 457 385 491 451
 rect 457 418 491 561
 rect 457 544 491 755
 rect 457 689 491 755
-rect 499 81 533 147
-rect 499 101 533 215
+rect 499 83 533 149
+rect 499 103 533 215
 rect 531 507 597 541
 rect 547 385 581 451
 rect 547 401 581 435
@@ -198,8 +198,8 @@ rect 547 689 581 755
 rect 547 689 581 1027
 rect 547 843 581 877
 rect 547 893 581 1027
-rect 629 0 663 147
-rect 629 81 663 147
+rect 629 0 663 149
+rect 629 83 663 149
 rect 637 385 671 451
 rect 637 418 671 561
 rect 637 527 707 561
@@ -209,11 +209,11 @@ rect 637 893 671 1027
 rect 637 893 671 1088
 rect 727 312 761 418
 rect 727 385 761 451
-rect 789 81 823 147
-rect 789 127 823 312
+rect 789 83 823 149
+rect 789 129 823 312
 rect 933 198 999 232
-rect 949 0 983 147
-rect 949 81 983 147
+rect 949 0 983 149
+rect 949 83 983 149
 rect 949 198 983 232
 rect 1113 385 1147 451
 rect 1113 401 1147 435

@@ -32,9 +32,9 @@ H = T.CELL_H
 ISL = (1.46, 3.42)
 MIP_X0, MIP_Y0, W42 = 1.64, 1.88, 0.42
 TAP_Y = (0.815, 1.055)            # n-tap (0.41 wide): island bottom 0.635 = the template's y keep-in
-NB_Y0 = 0.36                      # bottom-band nMOS
+NB_Y0 = 0.37                      # bottom-band nMOS
 LP_Y0 = 1.88                      # lower pMOS row
-TB_Y0 = 4.66                      # top-band nMOS (W 0.42)
+TB_Y0 = 4.65                      # top-band nMOS (W 0.42)
 MON_Y0, MON_W = 4.475, 0.65
 UP_Y0 = 3.44                      # upper pMOS row (W 0.42), MOP 3.36 (W 0.5)
 MOP_Y0, MOP_W = 3.36, 0.50
@@ -132,7 +132,7 @@ def build():
     mt_vg, mt_ts = mt.sd_x                            # 0.34, 0.79
     ytop = NB_Y0 + W42
     li_col(L, mt_vg, 0.0, mt.li_span()[1])
-    ya = snap(ytop + 0.21 + 0.085)                    # 1.075
+    ya = snap(ytop + 0.20 + 0.085)                    # 1.075 (licon 0.20 from the diffusion)
     x_mt = mt.gate_x[0]
     L.rect("poly", snap(x_mt - 0.075), ytop, snap(x_mt + 0.075), ya)
     pc_pad(L, x_mt, ya)
@@ -154,7 +154,7 @@ def build():
     L.rect("poly", snap(mdn.gate_x[0] - 0.25), ys[0], ts2, ys[1])
     pc_pad(L, ts2, ya)
     # TS: met1 bar over MTAIL's drain and the pair's three TS columns
-    y_ts = contact_ys(NB_Y0, W42)[0]                  # 0.57
+    y_ts = 0.57              # TS contacts 0.01 below the strip's centre: the met1 bar clears the VDDL via pad
     for x in (mt_ts, ts0, ts1, ts2):
         via_li_m1(L, x, y_ts)
     L.rect("met1", snap(mt_ts - 0.115), snap(y_ts - 0.145), snap(ts2 + 0.115), snap(y_ts + 0.145))

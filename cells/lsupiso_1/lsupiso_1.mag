@@ -12,21 +12,21 @@ rect 960 908 1140 1028
 << ndiff >>
 rect 214 895 274 1025
 rect 304 895 364 1025
-rect 388 72 448 156
-rect 418 932 480 1016
-rect 510 932 572 1016
-rect 548 72 608 156
-rect 626 932 686 1016
-rect 708 72 768 156
-rect 716 932 776 1016
-rect 806 932 866 1016
-rect 868 72 928 156
-rect 1028 72 1088 156
-rect 1192 932 1252 1016
-rect 1322 932 1382 1016
-rect 1452 932 1512 1016
-rect 1652 72 1712 156
-rect 1742 72 1802 156
+rect 388 74 448 158
+rect 418 930 480 1014
+rect 510 930 572 1014
+rect 548 74 608 158
+rect 626 930 686 1014
+rect 708 74 768 158
+rect 716 930 776 1014
+rect 806 930 866 1014
+rect 868 74 928 158
+rect 1028 74 1088 158
+rect 1192 930 1252 1014
+rect 1322 930 1382 1014
+rect 1452 930 1512 1014
+rect 1652 74 1712 158
+rect 1742 74 1802 158
 << pdiff >>
 rect 106 376 166 460
 rect 124 672 184 772
@@ -50,21 +50,21 @@ rect 227 909 261 943
 rect 227 977 261 1011
 rect 317 909 351 943
 rect 317 977 351 1011
-rect 401 97 435 131
-rect 432 957 466 991
-rect 524 957 558 991
-rect 561 97 595 131
-rect 639 957 673 991
-rect 721 97 755 131
-rect 729 957 763 991
-rect 819 957 853 991
-rect 881 97 915 131
-rect 1041 97 1075 131
-rect 1205 957 1239 991
-rect 1335 957 1369 991
-rect 1465 957 1499 991
-rect 1665 97 1699 131
-rect 1755 97 1789 131
+rect 401 99 435 133
+rect 432 955 466 989
+rect 524 955 558 989
+rect 561 99 595 133
+rect 639 955 673 989
+rect 721 99 755 133
+rect 729 955 763 989
+rect 819 955 853 989
+rect 881 99 915 133
+rect 1041 99 1075 133
+rect 1205 955 1239 989
+rect 1335 955 1369 989
+rect 1465 955 1499 989
+rect 1665 99 1699 133
+rect 1755 99 1789 133
 << pdiffc >>
 rect 119 401 153 435
 rect 137 705 171 739
@@ -83,10 +83,10 @@ rect 1465 401 1499 435
 rect 1335 170 1369 204
 << nmos >>
 rect 274 895 304 1025
-rect 480 932 510 1016
-rect 686 932 716 1016
-rect 776 932 806 1016
-rect 1712 72 1742 156
+rect 480 930 510 1014
+rect 686 930 716 1014
+rect 776 930 806 1014
+rect 1712 74 1742 158
 << pmos >>
 rect 166 376 196 460
 rect 184 672 214 772
@@ -97,12 +97,12 @@ rect 516 376 716 460
 rect 776 376 806 460
 rect 776 688 806 772
 << nmoslvt >>
-rect 448 72 548 156
-rect 608 72 708 156
-rect 768 72 868 156
-rect 928 72 1028 156
-rect 1252 932 1322 1016
-rect 1382 932 1452 1016
+rect 448 74 548 158
+rect 608 74 708 158
+rect 768 74 868 158
+rect 928 74 1028 158
+rect 1252 930 1322 1014
+rect 1382 930 1452 1014
 << pmoslvt >>
 rect 1252 376 1322 460
 rect 1382 376 1452 460
@@ -127,62 +127,62 @@ rect 274 869 304 895
 rect 274 1025 304 1051
 rect 385 188 451 242
 rect 418 188 708 242
-rect 448 46 548 72
-rect 448 156 548 182
-rect 448 156 548 188
+rect 448 48 548 74
+rect 448 158 548 184
+rect 448 158 548 188
 rect 480 613 566 667
 rect 480 640 510 704
 rect 480 678 510 704
 rect 480 788 510 814
-rect 480 788 510 932
-rect 480 906 510 932
-rect 480 1016 510 1042
+rect 480 788 510 930
+rect 480 904 510 930
+rect 480 1014 510 1040
 rect 500 613 566 667
 rect 516 310 716 376
 rect 516 350 716 376
 rect 516 460 716 486
-rect 608 46 708 72
-rect 608 156 708 182
-rect 608 156 708 188
+rect 608 48 708 74
+rect 608 158 708 184
+rect 608 158 708 188
 rect 686 813 806 867
-rect 686 840 716 932
-rect 686 906 716 932
-rect 686 1016 716 1042
+rect 686 840 716 930
+rect 686 904 716 930
+rect 686 1014 716 1040
 rect 713 813 779 867
-rect 768 46 868 72
-rect 768 156 868 182
-rect 768 156 868 188
+rect 768 48 868 74
+rect 768 158 868 184
+rect 768 158 868 188
 rect 768 188 1160 242
 rect 776 350 806 376
 rect 776 460 806 486
 rect 776 460 806 568
 rect 776 662 806 688
 rect 776 772 806 798
-rect 776 772 806 932
-rect 776 906 806 932
-rect 776 1016 806 1042
+rect 776 772 806 930
+rect 776 904 806 930
+rect 776 1014 806 1040
 rect 803 521 869 575
-rect 928 46 1028 72
-rect 928 156 1028 182
-rect 928 156 1028 188
+rect 928 48 1028 74
+rect 928 158 1028 184
+rect 928 158 1028 188
 rect 1130 188 1160 350
 rect 1130 310 1452 350
 rect 1252 350 1322 376
 rect 1252 460 1322 486
-rect 1252 460 1322 932
+rect 1252 460 1322 930
 rect 1252 715 1568 745
-rect 1252 906 1322 932
-rect 1252 1016 1322 1042
+rect 1252 904 1322 930
+rect 1252 1014 1322 1040
 rect 1382 350 1452 376
 rect 1382 460 1452 486
-rect 1382 460 1452 932
-rect 1382 906 1452 932
-rect 1382 1016 1452 1042
+rect 1382 460 1452 930
+rect 1382 904 1452 930
+rect 1382 1014 1452 1040
 rect 1535 703 1601 757
 rect 1694 188 1760 242
-rect 1712 46 1742 72
-rect 1712 156 1742 182
-rect 1712 156 1742 215
+rect 1712 48 1742 74
+rect 1712 158 1742 184
+rect 1712 158 1742 215
 << polycont >>
 rect 272 295 306 329
 rect 333 819 367 853
@@ -214,71 +214,71 @@ rect 317 819 558 853
 rect 317 893 351 1027
 rect 317 893 351 1088
 rect 385 198 451 232
-rect 401 81 435 147
+rect 401 83 435 149
 rect 401 97 435 131
 rect 401 198 435 232
 rect 432 527 523 561
 rect 432 544 466 779
 rect 432 713 466 779
-rect 432 941 466 1007
-rect 432 941 466 1088
+rect 432 939 466 1005
+rect 432 939 466 1088
 rect 469 385 503 451
 rect 469 418 503 544
 rect 469 527 523 561
 rect 500 623 566 657
 rect 516 623 673 657
 rect 524 713 558 779
-rect 524 713 558 1007
-rect 524 941 558 1007
-rect 561 81 595 147
-rect 561 127 595 350
+rect 524 713 558 1005
+rect 524 939 558 1005
+rect 561 83 595 149
+rect 561 129 595 350
 rect 561 333 595 367
 rect 561 643 595 677
-rect 639 640 673 1007
-rect 639 941 673 1007
+rect 639 640 673 1005
+rect 639 939 673 1005
 rect 673 527 763 561
 rect 713 823 779 857
-rect 721 81 755 147
+rect 721 83 755 149
 rect 721 97 755 131
 rect 729 544 763 763
 rect 729 697 763 763
 rect 729 823 763 857
-rect 729 941 763 1007
-rect 729 941 763 1088
+rect 729 939 763 1005
+rect 729 939 763 1088
 rect 803 531 869 565
 rect 819 313 915 347
 rect 819 330 853 418
 rect 819 385 853 451
 rect 819 418 853 548
 rect 819 697 853 763
-rect 819 697 853 1007
+rect 819 697 853 1005
 rect 819 833 853 867
-rect 819 941 853 1007
-rect 881 81 915 147
-rect 881 127 915 330
-rect 1041 81 1075 147
+rect 819 939 853 1005
+rect 881 83 915 149
+rect 881 129 915 330
+rect 1041 83 1075 149
 rect 1041 97 1075 131
 rect 1205 385 1239 451
 rect 1205 401 1239 435
-rect 1205 405 1239 987
+rect 1205 405 1239 985
 rect 1205 603 1499 637
-rect 1205 941 1239 1007
+rect 1205 939 1239 1005
 rect 1335 154 1369 385
 rect 1335 385 1369 451
-rect 1335 941 1369 1007
-rect 1335 941 1369 1088
+rect 1335 939 1369 1005
+rect 1335 939 1369 1088
 rect 1465 385 1499 451
-rect 1465 405 1499 987
-rect 1465 941 1499 1007
+rect 1465 405 1499 985
+rect 1465 939 1499 1005
 rect 1535 713 1601 747
 rect 1547 713 1581 747
-rect 1665 81 1699 147
+rect 1665 83 1699 149
 rect 1665 97 1699 131
 rect 1694 198 1760 232
 rect 1710 215 1744 850
 rect 1710 833 1744 867
-rect 1755 0 1789 147
-rect 1755 81 1789 147
+rect 1755 0 1789 149
+rect 1755 83 1789 149
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105

@@ -84,8 +84,8 @@ MACRO lsup_mir_1
         RECT 1.250 4.095 2.455 4.265 ;
         RECT 1.250 3.485 1.420 4.095 ;
         RECT 1.045 3.035 1.505 3.205 ;
-        RECT 0.245 0.085 0.415 0.735 ;
-        RECT 1.045 0.405 1.215 3.035 ;
+        RECT 0.245 0.085 0.415 0.745 ;
+        RECT 1.045 0.415 1.215 3.035 ;
         RECT 1.710 2.805 1.880 3.815 ;
         RECT 2.285 2.805 2.455 3.775 ;
         RECT 1.710 2.635 2.455 2.805 ;
@@ -100,13 +100,13 @@ MACRO lsup_mir_1
         RECT 5.565 1.925 5.735 2.255 ;
         RECT 1.680 1.475 4.115 1.645 ;
         RECT 1.540 0.990 2.665 1.160 ;
-        RECT 1.845 0.085 2.015 0.735 ;
-        RECT 2.495 0.405 2.665 0.990 ;
-        RECT 3.145 0.085 3.315 0.735 ;
-        RECT 3.945 0.405 4.115 1.475 ;
+        RECT 1.845 0.085 2.015 0.745 ;
+        RECT 2.495 0.415 2.665 0.990 ;
+        RECT 3.145 0.085 3.315 0.745 ;
+        RECT 3.945 0.415 4.115 1.475 ;
         RECT 6.215 0.770 6.385 2.255 ;
         RECT 6.865 1.925 7.035 2.255 ;
-        RECT 4.745 0.085 4.915 0.735 ;
+        RECT 4.745 0.085 4.915 0.745 ;
         RECT 0.000 -0.085 8.740 0.085 ;
       LAYER met1 ;
         RECT 1.465 1.945 2.935 2.235 ;

@@ -88,8 +88,8 @@ MACRO lsupiso_1
       LAYER li1 ;
         RECT 0.000 5.355 9.200 5.525 ;
         RECT 1.585 4.465 1.755 5.355 ;
-        RECT 2.160 4.705 2.330 5.355 ;
-        RECT 2.620 4.265 2.790 5.035 ;
+        RECT 2.160 4.695 2.330 5.355 ;
+        RECT 2.620 4.265 2.790 5.025 ;
         RECT 1.585 4.095 2.790 4.265 ;
         RECT 0.685 2.805 0.855 3.775 ;
         RECT 1.585 2.805 1.755 3.775 ;
@@ -98,14 +98,14 @@ MACRO lsupiso_1
         RECT 2.160 2.805 2.330 3.895 ;
         RECT 2.620 3.565 2.790 4.095 ;
         RECT 2.805 3.285 2.975 3.385 ;
-        RECT 3.195 3.285 3.365 5.035 ;
-        RECT 3.645 4.705 3.815 5.355 ;
+        RECT 3.195 3.285 3.365 5.025 ;
+        RECT 3.645 4.695 3.815 5.355 ;
         RECT 2.500 3.115 3.365 3.285 ;
         RECT 3.645 2.805 3.815 3.815 ;
-        RECT 4.095 3.485 4.265 5.035 ;
-        RECT 6.025 3.185 6.195 5.035 ;
-        RECT 6.675 4.705 6.845 5.355 ;
-        RECT 7.325 3.185 7.495 5.035 ;
+        RECT 4.095 3.485 4.265 5.025 ;
+        RECT 6.025 3.185 6.195 5.025 ;
+        RECT 6.675 4.695 6.845 5.355 ;
+        RECT 7.325 3.185 7.495 5.025 ;
         RECT 6.025 3.015 7.495 3.185 ;
         RECT 2.160 2.635 2.615 2.805 ;
         RECT 3.365 2.635 3.815 2.805 ;
@@ -115,20 +115,20 @@ MACRO lsupiso_1
         RECT 1.280 1.475 1.610 1.645 ;
         RECT 1.360 0.085 1.530 1.475 ;
         RECT 1.925 0.990 2.255 1.160 ;
-        RECT 2.005 0.405 2.175 0.735 ;
-        RECT 2.805 0.405 2.975 1.835 ;
+        RECT 2.005 0.415 2.175 0.745 ;
+        RECT 2.805 0.415 2.975 1.835 ;
         RECT 4.095 1.735 4.265 2.655 ;
         RECT 6.025 1.925 6.195 3.015 ;
         RECT 4.095 1.565 4.575 1.735 ;
-        RECT 3.605 0.405 3.775 0.735 ;
-        RECT 4.405 0.405 4.575 1.565 ;
+        RECT 3.605 0.415 3.775 0.745 ;
+        RECT 4.405 0.415 4.575 1.565 ;
         RECT 6.675 0.770 6.845 2.255 ;
         RECT 7.325 1.925 7.495 3.015 ;
         RECT 8.550 1.160 8.720 4.335 ;
         RECT 8.470 0.990 8.800 1.160 ;
-        RECT 5.205 0.405 5.375 0.735 ;
-        RECT 8.325 0.405 8.495 0.735 ;
-        RECT 8.775 0.085 8.945 0.735 ;
+        RECT 5.205 0.415 5.375 0.745 ;
+        RECT 8.325 0.415 8.495 0.745 ;
+        RECT 8.775 0.085 8.945 0.745 ;
         RECT 0.000 -0.085 9.200 0.085 ;
       LAYER met1 ;
         RECT 4.065 4.320 4.295 4.395 ;
