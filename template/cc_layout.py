@@ -24,6 +24,10 @@ Bottom half:
   (A); MIP's n-tap sits above its right VDDL column in an NSDM window cut into the PSDM hint; AN
   leaves MIP's middle column on met2 up to the met1 track at MNB's AN contact.
 Signal pins A and X are on li1 nets only (A: li1 + poly; X: li1).
+LVTN keep-out (template rule, >= 0.19 um from y = 0 and y = 5.44): the top band's diffusion ends
+at 5.07 (yb 4.65), the bottom-band lvt devices MNR (+ MB1N on its diffusion) and MIN sit at 0.37
+(ynl); MPR/MB1P start at 1.54 so that MPR's end cap clears MNR's VDDL gate pad.  The MNB/MNA band sits
+0.23 right of the Q column (Q li jogs along MPC1's gate-pad track) so MNB's strap clears that pad.
 """
 from template import template as T
 from template import devices as D
@@ -105,15 +109,16 @@ def cc_cell(name, width, mop_nf=2, mop_fw=0.5, mon_nf=1, mon_fw=0.65, isl_shift=
     s0 = 0.15
     yp, wp = 3.26, 0.42             # top pMOS
     ypt = snap(yp + wp)
-    yb = 4.785                      # top band (gate end caps 0.105 below the cell edge)
-    yn, yq, yo = 0.27, 1.485, 1.515  # bottom band, bottom pMOS, MOP
+    yb = 4.65                       # top band (LVTN top 0.19 below the cell edge)
+    yn, yq, yo = 0.27, 1.54, 1.515   # bottom band, bottom pMOS (MPR end cap 0.21 over MNR's pad), MOP
+    ynl = 0.37                      # bottom-band lvt devices (MNR+MB1N, MIN): LVTN 0.19 above the edge
     pad_y = snap(yp - 0.32)         # 2.94: rail-side gate contacts (0.235 from the pdiff)
     qn_y = snap(pad_y + 0.045)      # 2.985: QN li1 (rail side)
-    pb_y = 2.645                    # PB li1 track (0.17 below QN, 0.235 above MPR)
+    pb_y = 2.70                     # PB li1 track over MPR (0.235 above MPR)
     qpad_y = snap(ypt + 0.32)       # 4.00: band-side gate contact row
-    qnm_y = 4.15                    # QN met1 up to the band
+    qnm_y = 4.015                   # QN met1 up to the band
     an_y = snap(yb - 0.295)         # 4.49: band gate straps
-    ft_bar = 4.88                   # FT met1 bar
+    ft_bar = snap(yb + 0.095)       # 4.745: FT met1 bar
 
     # ------------------------------------------------------------------ top pMOS
     # (SH1 0.325 wide so that MPC1's gate line clears MPR's drain by 0.25 + 0.075 further down)
@@ -138,18 +143,21 @@ def cc_cell(name, width, mop_nf=2, mop_fw=0.5, mon_nf=1, mon_fw=0.65, isl_shift=
     x_g1 = snap((g_q[0] + g_q[1]) / 2)
     box(L, "poly", g_q[0], ypt, g_q[1], qpad_y)
     pc(L, x_g1, qpad_y)
-    hli(L, qpad_y, x_g1, c_q + 0.085)
+    hli(L, qpad_y, x_g1, c_q + 0.23 + 0.085)
 
     # ------------------------------------------------------------------ top band
-    xb0 = snap(c_q - (SD * 1.5 + 0.5))
-    mnb = D.fet(L, "nfet_lvt", xb0, yb, 0.42, 0.5, nf=2, strap="bottom", pc_x=xb0 + SD / 2)
+    # the band sits 0.23 right of the Q column so that MNB's strap (its AN contact inside the strap,
+    # left of the Q li) keeps 0.21 from MPC1's band-side gate pad in x
+    xb0 = snap(c_q - (SD * 1.5 + 0.5) + 0.23)
+    mnb = D.fet(L, "nfet_lvt", xb0, yb, 0.42, 0.5, nf=2, strap="bottom", pc_x=xb0 + SD + 0.165)
     mna = D.fet(L, "nfet_lvt", snap(xb0 + 1.6), yb, 0.42, 0.5, nf=2, strap="bottom",
                 pc_x=snap(xb0 + 3.2 + SD / 2))
     b_ft1, b_q, b_ft2 = mnb.sd_x
     _, b_qn, b_ft3 = mna.sd_x
     bli = mnb.li_span()
-    assert abs(b_q - c_q) < 1e-6
-    vli(L, c_q, pli[1], bli[0])                        # Q: pMOS column straight up to the band
+    assert mnb.pc[0] + 0.165 <= b_q - 0.085 - 0.17 + 1e-6
+    vli(L, c_q, pli[1], qpad_y + 0.085)                # Q: pMOS column up to the gate-pad track,
+    vli(L, b_q, qpad_y - 0.085, bli[0])                # along it right, up to the band's Q column
     # QN: met1 from the pMOS QN column up and right to the band's QN column
     mcon(L, c_qn, yc_p)
     box(L, "met1", c_qn - 0.07, yc_p, c_qn + 0.07, qnm_y + 0.07)
@@ -185,10 +193,10 @@ def cc_cell(name, width, mop_nf=2, mop_fw=0.5, mon_nf=1, mon_fw=0.65, isl_shift=
     assert abs((gr0 + gr1) / 2 - (g_pb1[0] + g_pb1[1]) / 2) < 1e-6
     assert abs(mb1p.gate_x[0] - x_g1) < 1e-6
     # MNR (PB | VDDL | G) and MB1N (G | Q | Z) on one diffusion with a wide VGND column
-    mnr = D.fet(L, "nfet_lvt", s0, yn, 0.42, 0.5, strap=None)
+    mnr = D.fet(L, "nfet_lvt", s0, ynl, 0.42, 0.5, strap=None, contacts=[True, False])
     xn1 = snap(mnr.x1 + 0.05)                        # MB1N gate 0.65 from MNR gate (lvtn.3)
-    mb1n = D.fet(L, "nfet", xn1, yn, 0.42, 0.15, strap=None)
-    box(L, "ndiff", mnr.x1, yn, xn1, yn + 0.42)
+    mb1n = D.fet(L, "nfet", xn1, ynl, 0.42, 0.15, strap=None, contacts=[False, True])
+    box(L, "ndiff", mnr.x1, ynl, xn1, ynl + 0.42)
     n_g, z1n = mb1n.sd_x
     gqn = mb1n.gate_x[0]
     # PB line: MPH1's gate down to MPR's gate; Q line: MPC1's gate down to MB1P, a jog in the
@@ -196,29 +204,34 @@ def cc_cell(name, width, mop_nf=2, mop_fw=0.5, mon_nf=1, mon_fw=0.65, isl_shift=
     box(L, "poly", g_pb1[0], yq + wr, g_pb1[1], yp)
     box(L, "poly", g_q[0], 1.20, g_q[1], yp)
     box(L, "poly", g_q[0], 1.20, gqn + 0.075, 1.35)
-    box(L, "poly", gqn - 0.075, yn + 0.42, gqn + 0.075, 1.35)
+    box(L, "poly", gqn - 0.075, ynl + 0.42, gqn + 0.075, 1.35)
     # PB line from MPH2's gate down to the PB track; the track ties both lines and MPR's drain
-    # (0.235 above MPR at its left, stepping down 0.045 under MPC2's pad)
+    # (0.235 above MPR at its left, stepping down 0.10 left of the QN track, under MPC2's pad)
     x_pb1 = snap((g_pb1[0] + g_pb1[1]) / 2)
     x_pb2 = snap((g_pb2[0] + g_pb2[1]) / 2)
-    pb_y2 = snap(pb_y - 0.045)
+    pb_y2 = snap(pb_y - 0.10)                            # 0.17 below the QN track
     box(L, "poly", g_pb2[0], pb_y2 - 0.135, g_pb2[1], yp)
     L.contact("pc", x_pb1, pb_y)
     L.contact("pc", x_pb2, pb_y2)
-    hli(L, pb_y, r_pb - 0.085, snap(gr1 + 0.6))
-    hli(L, pb_y2, snap(gr1 + 0.4), x_pb2 + 0.165)
+    hli(L, pb_y, r_pb - 0.085, snap(c_qn - 0.085 - 0.17))
+    hli(L, pb_y2, snap(c_qn - 0.085 - 0.34), x_pb2 + 0.165)
     vli(L, r_pb, mnr.li_span()[0], pb_y)
     # VPWR / VGND of MPR + MB1
     stub(L, r_v, ysr[0])
+    box(L, "met1", r_v - 0.115, 1.59, r_v + 0.115, ysr[0])   # VPWR pin shape as before yq moved
+    # (the VGND columns' li1 ends 0 above their contact, clear of the VDDL pad over it)
+    yc_l = D.contact_ys(ynl, 0.42)[0]
     for x in (mnr.sd_x[1], n_g):
-        vli(L, x, 0.0, mnr.li_span()[1])
+        L.contact("ndc", x, yc_l)
+        vli(L, x, 0.0, yc_l + 0.085)
+    hli(L, yc_l, mnr.sd_x[1] - 0.165, n_g + 0.165)
     # MNR gate (VDDL): pad in the gap over the VGND column, via stack to the VDDL bar
     gr = mnr.gate_x[0]
-    gap_y = snap(yn + 0.42 + 0.295)                     # 0.985
-    box(L, "poly", gr - 0.25, yn + 0.42, gr + 0.25, gap_y + 0.135)
+    gap_y = snap(ynl + 0.42 + 0.275)                    # 1.065 (pc 0.19 above MNR)
+    box(L, "poly", gr - 0.25, ynl + 0.42, gr + 0.25, gap_y + 0.135)
     x_vd = snap(gr + 0.25 - 0.08)
     pc(L, x_vd, gap_y)
-    box(L, "li1", x_vd - 0.165, gap_y - 0.085, x_vd + 0.165, T.VDDL_Y + 0.085)
+    box(L, "li1", x_vd - 0.165, min(gap_y, T.VDDL_Y) - 0.085, x_vd + 0.165, max(gap_y, T.VDDL_Y) + 0.085)
     L.contact("mcon", x_vd, T.VDDL_Y)
     box(L, "met1", x_vd - 0.115, T.VDDL_Y - 0.145, x_vd + 0.115, T.VDDL_Y + 0.145)
     D.via_m1_m2(L, x_vd, T.VDDL_Y)
@@ -296,10 +309,10 @@ def cc_cell(name, width, mop_nf=2, mop_fw=0.5, mon_nf=1, mon_fw=0.65, isl_shift=
     xi = snap(isl_x0 + 0.18)
     yi = 1.50
     mip = D.fet(L, "pfet_lvt", xi, yi, 0.42, 0.35, nf=2, strap=None)
-    mnin = D.fet(L, "nfet_lvt", xi, yn, 0.42, 0.35, nf=2, strap=None)
+    mnin = D.fet(L, "nfet_lvt", xi, ynl, 0.42, 0.35, nf=2, strap=None, contacts=[False, True, False])
     iv1, ian, iv2 = mip.sd_x
     for g in mip.gate_x:
-        box(L, "poly", g - 0.175, yn + 0.42, g + 0.175, yi)
+        box(L, "poly", g - 0.175, ynl + 0.42, g + 0.175, yi)
     # A strap above MIP, its contact over the left VDDL column (0.235 from the pdiff)
     a_pc = (snap(xi + SD / 2), snap(yi + 0.42 + 0.32))
     for g in mip.gate_x:
@@ -308,7 +321,9 @@ def cc_cell(name, width, mop_nf=2, mop_fw=0.5, mon_nf=1, mon_fw=0.65, isl_shift=
     L.contact("pc", a_pc[0], a_pc[1])
     box(L, "li1", a_pc[0] - 0.165, a_pc[1] - 0.085, a_pc[0] + 0.165, a_pc[1] + 0.085)
     for x in (iv1, iv2):
-        vli(L, x, 0.0, mnin.li_span()[1])                 # MIN VGND columns
+        L.contact("ndc", x, yc_l)                         # MIN VGND columns (li1 clear of VDDL's)
+        vli(L, x, 0.0, yc_l + 0.085)
+        hli(L, yc_l, x - 0.165, x + 0.165)
         vli(L, x, T.VDDL_Y - 0.085, mip.li_span()[0])     # MIP VDDL columns to the VDDL bar
         L.contact("mcon", x, T.VDDL_Y)
         box(L, "met1", x - 0.115, T.VDDL_Y - 0.145, x + 0.115, T.VDDL_Y + 0.145)
