@@ -6,6 +6,7 @@ CELLS    := $(PHYSICAL) $(LOGIC)
 LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
 JOBS     ?= $(shell nproc)
 TIMED    := $(PY) -m flow.ci_timing run
 

@@ -65,12 +65,14 @@ def main(cells):
           "Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-40 C).", "",
           table, "", "## Extracted tests", ""]
     md += [f"- **{cell}**: {d}" for cell, _, _, d in rows if d]
-    blocks = sorted((ROOT / "build" / "blocks").glob("*/result.json"))
+    blocks = sorted((ROOT / "build" / "blocks").glob("*/result.json"))   # routed blocks carry "checks"
     if blocks:
         md += ["", "## Routed blocks", "", "| block | " + " | ".join(BLOCK_COLS) + " | seconds |",
                "|" + "---|" * (len(BLOCK_COLS) + 2)]
         for f in blocks:
             b = json.loads(f.read_text())
+            if "checks" not in b:      # simulated blocks (chain, rings): in reports/blocks.md
+                continue
             cols = []
             for k in BLOCK_COLS:
                 v = b["checks"].get(k)

@@ -8,6 +8,7 @@ usage: python -m flow.signoff CELL
 import importlib.util
 import json
 import os
+import platform
 import re
 import subprocess
 import sys
@@ -26,7 +27,10 @@ XSCHEMRC = PDK / "libs.tech/xschem/xschemrc"
 
 
 def magic(script, env, log):
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+    # address randomization off: Magic's extresist numbers nodes in pointer order, so with ASLR two
+    # runs give differently split R networks (and Liberty values differing in the 5th digit)
+    p = subprocess.run(["setarch", platform.machine(), "-R",
+                        "magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                        env={**os.environ, **env}, capture_output=True, text=True, timeout=1800)
     Path(log).write_text(p.stdout + p.stderr)
     return p.stdout + p.stderr

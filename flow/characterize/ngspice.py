@@ -24,8 +24,10 @@ def run(deck, workdir, name="deck", timeout=1200):
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK / "libs.tech/ngspice/spinit", work / ".spiceinit")
     (work / f"{name}.spice").write_text(deck)
+    # one OpenMP thread: decks run in parallel processes, and a threaded BSIM load under a busy
+    # machine both spins CPU and changes the op point of a near-floating node in the last digits
     p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work, capture_output=True,
-                       text=True, timeout=timeout)
+                       text=True, timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = p.stdout + p.stderr
     (work / f"{name}.log").write_text(log)
     # a failed .meas ("Error: measure ...") is a missing result, judged by the caller

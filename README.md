@@ -153,6 +153,11 @@ roughly 20 minutes on 2 cores.
   twice as slow); lsupiso_1 gates it with ISO.
 - lsdn_1/2 use hand-set implant hints around their VDDL island (both DRC decks clean).
 - Extracted up-shifter delays at VDDL 0.5 V: 7-10 ns (tt) and 42-82 ns (ss) for scl/mir/iso,
-  15-20 ns / 110-137 ns for cc; wiring capacitance on the 50-250 nA nodes dominates.
-- The kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 do not switch at VDDL 0.5 V on our bench; their
-  minimum is 0.900 V (tt) and 0.975 V (ss).
+  15-20 ns / 107-137 ns for cc; wiring capacitance on the 50-250 nA nodes dominates.
+- The kit's lpflow_lsbuf_lh_isowell_tap_1/2/4 do not switch at VDDL 0.5 V on our bench (minimum
+  0.900 V tt, 0.975 V ss), nor does lpflow_lsbuf_lh_hl_isowell_tap_1/2 as a down-shifter; the
+  comparison report lists them at their own minimum VDDL as well.
+- Cells with a VDDL island break the VPWR n-well band; blocks need a kit tap on each side of them
+  (placed by our OpenROAD script). A library user with another flow must do the same.
+- The ring oscillators use kit dfrtp_1 (with reset) as dividers: dfxtp started half-way and miscounted.
+- The kit has no -40 C Liberty at 1.80 V; the chain's kit mux term at ss uses ss_n40C_1v76.

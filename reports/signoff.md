@@ -6,24 +6,25 @@ abutment array (R0/MY/MX/R180 with kit inv_1 and taps). KLayout: sky130A_mr.drc 
 offgrid on. LVS: netgen against the xschem netlist (cells with no devices: pin lists compared).
 Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-40 C).
 
-| cell | area um2 | Magic DRC taps | Magic DRC abut | KLayout DRC | LVS | extracted test | LEF | layout regen |
-|---|---|---|---|---|---|---|---|---|
-| tap | 2.50 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| decap | 15.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| fill_1 | 2.50 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| fill_2 | 5.00 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| fill_4 | 10.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| isolo_1 | 10.01 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| isohi_1 | 12.51 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsdn_1 | 30.03 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsdn_2 | 30.03 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsup_mir_1 | 47.55 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsupiso_1 | 50.05 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsup_scl_1 | 60.06 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsup_scl_2 | 60.06 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsup_scl_4 | 60.06 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsup_cc_1 | 47.55 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
-| lsup_cc_2 | 50.05 | pass (0) | pass (0) | pass (0) | pass | pass | pass | pass |
+| cell | area um2 | Magic DRC taps | Magic DRC abut | KLayout DRC | implant edges | LVS | extracted test | LEF | layout regen |
+|---|---|---|---|---|---|---|---|---|---|
+| tap | 2.50 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| decap | 15.01 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| fill_1 | 2.50 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| fill_2 | 5.00 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| fill_4 | 10.01 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| isolo_1 | 10.01 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| isohi_1 | 12.51 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsdn_1 | 30.03 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsdn_2 | 30.03 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsup_mir_1 | 47.55 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsupiso_1 | 50.05 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsup_scl_1 | 60.06 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsup_scl_2 | 60.06 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsup_scl_4 | 60.06 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsup_cc_1 | 47.55 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| lsup_cc_2 | 50.05 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
+| scldly_1 | 20.02 | pass (0) | pass (0) | pass (0) | pass ([]) | pass | pass | pass | pass |
 
 ## Extracted tests
 
@@ -36,10 +37,25 @@ Extracted test: the cell's bench on the Magic R+C netlist at tt (25 C) and ss (-
 - **isohi_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1249, 't_fall_X_ns': 0.1593, 'energy_VPWR_fJ': 38.207, 'static_VPWR_nA': [0.007, 0.78, 0.006, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1507, 't_fall_X_ns': 0.1669, 'energy_VPWR_fJ': 57.914, 'static_VPWR_nA': [0.015, 0.849, 0.019, 0.019], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1551, 't_fall_X_ns': 0.2024, 'energy_VPWR_fJ': 38.09, 'static_VPWR_nA': [0.006, 0.304, 0.005, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 0.1802, 't_fall_X_ns': 0.2085, 'energy_VPWR_fJ': 55.542, 'static_VPWR_nA': [0.014, 0.316, 0.017, 0.016], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]
 - **lsdn_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.3466, 't_fall_X_ns': 4.3358, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [0.0, 0.0], 'energy_VDDL_fJ': 4.957, 'static_VDDL_nA': [0.907, 0.003], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.2457, 't_fall_X_ns': 4.0952, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [-0.0, -0.002], 'energy_VDDL_fJ': 4.989, 'static_VDDL_nA': [0.91, 26.301], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 23.2966, 't_fall_X_ns': 43.2822, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [0.0, -0.043], 'energy_VDDL_fJ': 4.471, 'static_VDDL_nA': [0.001, 4.347], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 21.4609, 't_fall_X_ns': 41.3057, 'energy_VPWR_fJ': 0.001, 'static_VPWR_nA': [0.0, -0.021], 'energy_VDDL_fJ': 4.325, 'static_VDDL_nA': [0.003, 2.377], 'ok': True}, states=[{'A': 0}, {'A': 1}]
 - **lsdn_2**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.144, 't_fall_X_ns': 4.1165, 'energy_VPWR_fJ': 0.0, 'static_VPWR_nA': [0.0, 0.0], 'energy_VDDL_fJ': 6.21, 'static_VDDL_nA': [1.328, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 1.0753, 't_fall_X_ns': 3.9476, 'energy_VPWR_fJ': 0.0, 'static_VPWR_nA': [0.0, -0.002], 'energy_VDDL_fJ': 6.224, 'static_VDDL_nA': [1.33, 25.779], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 17.1808, 't_fall_X_ns': 44.1655, 'energy_VPWR_fJ': -0.0, 'static_VPWR_nA': [0.0, -0.002], 'energy_VDDL_fJ': 5.581, 'static_VDDL_nA': [0.001, 0.153], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 16.0307, 't_fall_X_ns': 42.7093, 'energy_VPWR_fJ': 0.0, 'static_VPWR_nA': [0.0, -0.001], 'energy_VDDL_fJ': 5.441, 'static_VDDL_nA': [0.003, 1.257], 'ok': True}, states=[{'A': 0}, {'A': 1}]
-- **lsup_mir_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.5156, 't_fall_X_ns': 10.0166, 'energy_VPWR_fJ': 112.225, 'static_VPWR_nA': [0.096, 12.087], 'energy_VDDL_fJ': 1.554, 'static_VDDL_nA': [0.001, 2.159], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.5797, 't_fall_X_ns': 10.0377, 'energy_VPWR_fJ': 133.019, 'static_VPWR_nA': [0.104, 12.1], 'energy_VDDL_fJ': 1.554, 'static_VDDL_nA': [0.001, 2.159], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 67.3975, 't_fall_X_ns': 58.993, 'energy_VPWR_fJ': 102.7, 'static_VPWR_nA': [0.017, 3.451], 'energy_VDDL_fJ': 1.291, 'static_VDDL_nA': [0.001, -0.006], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 67.7048, 't_fall_X_ns': 59.0452, 'energy_VPWR_fJ': 119.358, 'static_VPWR_nA': [0.024, 3.462], 'energy_VDDL_fJ': 1.291, 'static_VDDL_nA': [0.001, -0.006], 'ok': True}, states=[{'A': 0}, {'A': 1}]
-- **lsupiso_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 8.2598, 't_fall_X_ns': 10.1944, 'energy_VPWR_fJ': 224.278, 'static_VPWR_nA': [0.123, 0.133, 9.69, 522.73], 'energy_VDDL_fJ': 1.971, 'static_VDDL_nA': [0.001, 0.001, 2.067, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 8.3318, 't_fall_X_ns': 10.2192, 'energy_VPWR_fJ': 245.455, 'static_VPWR_nA': [0.13, 0.141, 9.698, 522.743], 'energy_VDDL_fJ': 1.971, 'static_VDDL_nA': [0.001, 0.001, 2.067, 2.178], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 52.2058, 't_fall_X_ns': 81.9094, 'energy_VPWR_fJ': 139.929, 'static_VPWR_nA': [0.025, 0.027, 2.752, 71.839], 'energy_VDDL_fJ': 1.695, 'static_VDDL_nA': [0.001, 0.001, -0.038, 0.001], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 52.468, 't_fall_X_ns': 81.9716, 'energy_VPWR_fJ': 156.565, 'static_VPWR_nA': [0.033, 0.034, 2.759, 71.85], 'energy_VDDL_fJ': 1.695, 'static_VDDL_nA': [0.001, 0.001, -0.038, 0.001], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]
+- **lsup_mir_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.5093, 't_fall_X_ns': 10.0102, 'energy_VPWR_fJ': 112.175, 'static_VPWR_nA': [0.096, 12.082], 'energy_VDDL_fJ': 1.552, 'static_VDDL_nA': [0.001, 2.159], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.5735, 't_fall_X_ns': 10.0314, 'energy_VPWR_fJ': 132.967, 'static_VPWR_nA': [0.104, 12.095], 'energy_VDDL_fJ': 1.552, 'static_VDDL_nA': [0.001, 2.159], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 67.3418, 't_fall_X_ns': 58.9397, 'energy_VPWR_fJ': 102.657, 'static_VPWR_nA': [0.017, 3.448], 'energy_VDDL_fJ': 1.289, 'static_VDDL_nA': [0.001, -0.006], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 67.6486, 't_fall_X_ns': 58.9919, 'energy_VPWR_fJ': 119.316, 'static_VPWR_nA': [0.024, 3.46], 'energy_VDDL_fJ': 1.289, 'static_VDDL_nA': [0.001, -0.006], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **lsupiso_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 8.25, 't_fall_X_ns': 10.1808, 'energy_VPWR_fJ': 224.12, 'static_VPWR_nA': [0.123, 0.133, 9.686, 522.725], 'energy_VDDL_fJ': 1.969, 'static_VDDL_nA': [0.001, 0.001, 2.067, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 8.322, 't_fall_X_ns': 10.2055, 'energy_VPWR_fJ': 245.3, 'static_VPWR_nA': [0.13, 0.141, 9.694, 522.738], 'energy_VDDL_fJ': 1.969, 'static_VDDL_nA': [0.001, 0.001, 2.067, 2.178], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 52.1368, 't_fall_X_ns': 81.7929, 'energy_VPWR_fJ': 139.779, 'static_VPWR_nA': [0.025, 0.027, 2.75, 71.839], 'energy_VDDL_fJ': 1.692, 'static_VDDL_nA': [0.001, 0.001, -0.038, 0.001], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 52.3986, 't_fall_X_ns': 81.855, 'energy_VPWR_fJ': 156.419, 'static_VPWR_nA': [0.033, 0.034, 2.758, 71.85], 'energy_VDDL_fJ': 1.692, 'static_VDDL_nA': [0.001, 0.001, -0.038, 0.001], 'ok': True}, states=[{'A': 0, 'ISO': 0}, {'A': 0, 'ISO': 1}, {'A': 1, 'ISO': 1}, {'A': 1, 'ISO': 0}]
 - **lsup_scl_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 6.8705, 't_fall_X_ns': 8.6407, 'energy_VPWR_fJ': 153.768, 'static_VPWR_nA': [0.323, 524.463], 'energy_VDDL_fJ': 1.863, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 6.9337, 't_fall_X_ns': 8.6631, 'energy_VPWR_fJ': 174.498, 'static_VPWR_nA': [0.331, 524.478], 'energy_VDDL_fJ': 1.863, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 42.4943, 't_fall_X_ns': 71.3113, 'energy_VPWR_fJ': 108.174, 'static_VPWR_nA': [0.019, 71.887], 'energy_VDDL_fJ': 1.644, 'static_VDDL_nA': [0.001, 0.004], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 42.7068, 't_fall_X_ns': 71.3652, 'energy_VPWR_fJ': 124.603, 'static_VPWR_nA': [0.026, 71.899], 'energy_VDDL_fJ': 1.644, 'static_VDDL_nA': [0.001, 0.004], 'ok': True}, states=[{'A': 0}, {'A': 1}]
 - **lsup_scl_2**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 6.9396, 't_fall_X_ns': 8.7564, 'energy_VPWR_fJ': 177.188, 'static_VPWR_nA': [0.605, 524.463], 'energy_VDDL_fJ': 1.859, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 6.9781, 't_fall_X_ns': 8.7717, 'energy_VPWR_fJ': 195.754, 'static_VPWR_nA': [0.613, 524.48], 'energy_VDDL_fJ': 1.859, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 42.9459, 't_fall_X_ns': 71.9001, 'energy_VPWR_fJ': 134.014, 'static_VPWR_nA': [0.022, 71.887], 'energy_VDDL_fJ': 1.64, 'static_VDDL_nA': [0.001, 0.004], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 43.0852, 't_fall_X_ns': 71.9337, 'energy_VPWR_fJ': 148.617, 'static_VPWR_nA': [0.029, 71.898], 'energy_VDDL_fJ': 1.64, 'static_VDDL_nA': [0.001, 0.004], 'ok': True}, states=[{'A': 0}, {'A': 1}]
 - **lsup_scl_4**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.1437, 't_fall_X_ns': 9.1019, 'energy_VPWR_fJ': 225.875, 'static_VPWR_nA': [1.169, 524.465], 'energy_VDDL_fJ': 1.885, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 7.1661, 't_fall_X_ns': 9.1121, 'energy_VPWR_fJ': 243.081, 'static_VPWR_nA': [1.177, 524.485], 'energy_VDDL_fJ': 1.886, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 43.9947, 't_fall_X_ns': 73.6315, 'energy_VPWR_fJ': 176.34, 'static_VPWR_nA': [0.027, 71.891], 'energy_VDDL_fJ': 1.666, 'static_VDDL_nA': [0.001, 0.005], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 44.0685, 't_fall_X_ns': 73.6522, 'energy_VPWR_fJ': 190.454, 'static_VPWR_nA': [0.034, 71.902], 'energy_VDDL_fJ': 1.666, 'static_VDDL_nA': [0.001, 0.005], 'ok': True}, states=[{'A': 0}, {'A': 1}]
-- **lsup_cc_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.5225, 't_fall_X_ns': 14.816, 'energy_VPWR_fJ': 290.027, 'static_VPWR_nA': [258.187, 258.122], 'energy_VDDL_fJ': 1.56, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.6232, 't_fall_X_ns': 14.8418, 'energy_VPWR_fJ': 312.124, 'static_VPWR_nA': [258.195, 258.135], 'energy_VDDL_fJ': 1.56, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 136.7842, 't_fall_X_ns': 109.0194, 'energy_VPWR_fJ': 184.532, 'static_VPWR_nA': [33.74, 33.95], 'energy_VDDL_fJ': 1.272, 'static_VDDL_nA': [0.001, 0.012], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 137.1259, 't_fall_X_ns': 109.0808, 'energy_VPWR_fJ': 200.983, 'static_VPWR_nA': [33.748, 33.961], 'energy_VDDL_fJ': 1.272, 'static_VDDL_nA': [0.001, 0.012], 'ok': True}, states=[{'A': 0}, {'A': 1}]
-- **lsup_cc_2**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.6001, 't_fall_X_ns': 14.9801, 'energy_VPWR_fJ': 316.847, 'static_VPWR_nA': [258.267, 258.124], 'energy_VDDL_fJ': 1.586, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.6616, 't_fall_X_ns': 14.9974, 'energy_VPWR_fJ': 335.957, 'static_VPWR_nA': [258.275, 258.137], 'energy_VDDL_fJ': 1.586, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 136.8882, 't_fall_X_ns': 110.0816, 'energy_VPWR_fJ': 208.985, 'static_VPWR_nA': [33.748, 33.909], 'energy_VDDL_fJ': 1.298, 'static_VDDL_nA': [0.001, 0.011], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 137.1149, 't_fall_X_ns': 110.1205, 'energy_VPWR_fJ': 223.6, 'static_VPWR_nA': [33.755, 33.92], 'energy_VDDL_fJ': 1.298, 'static_VDDL_nA': [0.001, 0.011], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **lsup_cc_1**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.4668, 't_fall_X_ns': 14.6489, 'energy_VPWR_fJ': 288.819, 'static_VPWR_nA': [258.187, 258.122], 'energy_VDDL_fJ': 1.488, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.5667, 't_fall_X_ns': 14.6746, 'energy_VPWR_fJ': 310.876, 'static_VPWR_nA': [258.195, 258.135], 'energy_VDDL_fJ': 1.488, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 136.4682, 't_fall_X_ns': 106.9208, 'energy_VPWR_fJ': 183.204, 'static_VPWR_nA': [33.74, 33.901], 'energy_VDDL_fJ': 1.201, 'static_VDDL_nA': [0.001, 0.011], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 136.8061, 't_fall_X_ns': 106.9818, 'energy_VPWR_fJ': 199.681, 'static_VPWR_nA': [33.748, 33.912], 'energy_VDDL_fJ': 1.201, 'static_VDDL_nA': [0.001, 0.011], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **lsup_cc_2**: tt: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.5396, 't_fall_X_ns': 14.8102, 'energy_VPWR_fJ': 315.756, 'static_VPWR_nA': [258.267, 258.124], 'energy_VDDL_fJ': 1.514, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 19.6007, 't_fall_X_ns': 14.8274, 'energy_VPWR_fJ': 334.852, 'static_VPWR_nA': [258.275, 258.137], 'energy_VDDL_fJ': 1.514, 'static_VDDL_nA': [0.001, 2.178], 'ok': True}, states=[{'A': 0}, {'A': 1}]; ss: 5f={'function_ok': True, 'errors': [], 't_rise_X_ns': 136.5368, 't_fall_X_ns': 107.9567, 'energy_VPWR_fJ': 207.821, 'static_VPWR_nA': [33.748, 33.869], 'energy_VDDL_fJ': 1.226, 'static_VDDL_nA': [0.001, 0.01], 'ok': True}, fo4={'function_ok': True, 'errors': [], 't_rise_X_ns': 136.7617, 't_fall_X_ns': 107.9953, 'energy_VPWR_fJ': 222.449, 'static_VPWR_nA': [33.755, 33.88], 'energy_VDDL_fJ': 1.226, 'static_VDDL_nA': [0.001, 0.01], 'ok': True}, states=[{'A': 0}, {'A': 1}]
+- **scldly_1**: tt: errors=[], function_ok=True, stated_swing_V=0.54, swing_min_V=0.432, swing_V={'X': 0.5443, 'X_N': 0.5436}, high_V={'X': 1.7938, 'X_N': 1.7938}, low_V={'X': 1.2495, 'X_N': 1.2502}, common_mode_V=1.5218, stage4_swing_V={'X': 0.5437, 'X_N': 0.5431}, t_rise_ns=0.2869, t_fall_ns=0.2848, slew_ns={'rise': 0.5638, 'fall': 0.5638}, chain_stage_delay_ns={'rise': [0.3559, 0.3444, 0.3457, 0.2826], 'fall': [0.3539, 0.3435, 0.3446, 0.2816]}, chain_delay_ns={'rise': 1.3286, 'fall': 1.3235}, static_VPWR_uA={'A=0': 20.39, 'A=1': 20.39}, energy_cycle_fJ=734.05, energy_dynamic_fJ=0.01, energy_chain_cycle_fJ=2934.49, cycle_ns=20.0, load=5f; ss: errors=[], function_ok=True, stated_swing_V=0.44, swing_min_V=0.352, swing_V={'X': 0.4451, 'X_N': 0.4445}, high_V={'X': 1.7947, 'X_N': 1.7947}, low_V={'X': 1.3497, 'X_N': 1.3502}, common_mode_V=1.5723, stage4_swing_V={'X': 0.4446, 'X_N': 0.444}, t_rise_ns=0.2762, t_fall_ns=0.2742, slew_ns={'rise': 0.7221, 'fall': 0.7231}, chain_stage_delay_ns={'rise': [0.3423, 0.3327, 0.3339, 0.2739], 'fall': [0.3403, 0.3318, 0.3329, 0.2729]}, chain_delay_ns={'rise': 1.2828, 'fall': 1.2779}, static_VPWR_uA={'A=0': 17.698, 'A=1': 17.698}, energy_cycle_fJ=637.15, energy_dynamic_fJ=0.02, energy_chain_cycle_fJ=2547.16, cycle_ns=20.0, load=5f
+
+## Routed blocks
+
+| block | route | double_height_rows | merge | magic_drc | klayout_drc | lvs | seconds |
+|---|---|---|---|---|---|---|---|
+| allcells | pass | pass | pass | pass (0) | pass (0) | pass | 51.8 |
+
+allcells instances: decap x1, fill_1 x1, fill_2 x1, fill_4 x1, isohi_1 x1, isolo_1 x1, lsdn_1 x1, lsdn_2 x1, lsup_cc_1 x1, lsup_cc_2 x1, lsup_mir_1 x1, lsup_scl_1 x1, lsup_scl_2 x1, lsup_scl_4 x1, lsupiso_1 x1, scldly_1 x2, sky130_fd_sc_hd__buf_2 x2, sky130_fd_sc_hd__dfxtp_1 x3, sky130_fd_sc_hd__fill_1 x61, sky130_fd_sc_hd__fill_2 x52, sky130_fd_sc_hd__fill_4 x64, sky130_fd_sc_hd__fill_8 x199, sky130_fd_sc_hd__inv_1 x3, sky130_fd_sc_hd__tapvpwrvgnd_1 x56, tap x1
+| array32 | pass | pass | pass | pass (0) | pass (0) | pass | 66.7 |
+
+array32 instances: lsdn_1 x32, lsup_scl_1 x32, sky130_fd_sc_hd__and2_1 x36, sky130_fd_sc_hd__and4_1 x8, sky130_fd_sc_hd__clkbuf_4 x2, sky130_fd_sc_hd__edfxtp_1 x32, sky130_fd_sc_hd__fill_1 x226, sky130_fd_sc_hd__fill_2 x182, sky130_fd_sc_hd__fill_4 x194, sky130_fd_sc_hd__fill_8 x657, sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__mux2_1 x1, sky130_fd_sc_hd__mux4_1 x10, sky130_fd_sc_hd__tapvpwrvgnd_1 x240
+| physical | pass | pass | pass | pass (0) | pass (0) | pass | 15.9 |
+
+physical instances: decap x4, fill_1 x2, fill_2 x2, fill_4 x2, sky130_fd_sc_hd__buf_2 x4, sky130_fd_sc_hd__dfxtp_1 x4, sky130_fd_sc_hd__fill_1 x46, sky130_fd_sc_hd__fill_2 x44, sky130_fd_sc_hd__fill_4 x53, sky130_fd_sc_hd__fill_8 x168, sky130_fd_sc_hd__inv_2 x4, sky130_fd_sc_hd__nand2_1 x4, sky130_fd_sc_hd__tapvpwrvgnd_1 x30, tap x4
