@@ -7,7 +7,7 @@ LOGIC_FULLSWING := $(filter-out scldly_1,$(LOGIC))
 PY       := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
-JOBS     ?= $(shell nproc)
+JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 TIMED    := $(PY) -m flow.ci_timing run
 
 .PHONY: blocks vmin faults-report not-kit all venv cells $(CELLS) signoff template-check lef mags block test report clean loadmodel vmin-cells vmin-kit kit transfer liberty liberty-build views views-build
