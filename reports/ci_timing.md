@@ -16,5 +16,6 @@ child processes; on a 2-core machine the wall time is at least CPU / 2. Runs on 
 Run 2 exported OMP_NUM_THREADS=1 from the Makefile, and GNU `nproc` honours it, so JOBS became 1
 (cells with -j1, pytest with one worker). The Makefile now takes JOBS from `env -u OMP_NUM_THREADS nproc`.
 From run 1 (the heaviest CPU figures): 3886 + 1966 + 1287 s = 119 CPU-min, i.e. about 60 min on 2
-cores as an upper estimate; run 2's cells + liberty took 47 CPU-min. A clean per-stage table with
+cores as an upper estimate under load. Run 2's cells stage ran as a single job (-j1) and took 684 s
+wall; its cells + liberty took 47 CPU-min, so with run 1's pytest (21 CPU-min) about 35 min on 2 cores. A clean per-stage table with
 the fixed JOBS is the next CI's `build/ci_timing.md`.
