@@ -142,7 +142,7 @@ def test_halved_delay_is_caught(cell):
         c = [x for x in sub(lib, "cell") if x["args"][0] == cell][0]
         pin = [p for p in sub(c, "pin") if p["args"][0] == out][0]
         timing = [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
-        lib_v = resim.table_value(timing, "cell_rise", *resim.POINT)
+        lib_v = resim.table_value(timing, "cell_rise", *resim.point(resim.spec_of(cell), inp, "tt"))
         sim = res["cell_rise"]["sim"]
         err = abs(lib_v - sim) / sim
         caught = err > resim.TOL

@@ -12,7 +12,13 @@ from flow.characterize.run import spec_of
 from flow.liberty.lint import parse, sub
 
 ROOT = Path(__file__).resolve().parents[2]
-POINT = (0.35, 0.0035)      # ns, pF: between grid points in both indices
+LOAD_PF = 0.0035      # between grid points of LOADS_PF
+
+
+def point(spec, inp, corner):
+    """(slew ns, load pF) off the grid in both indices: the geometric mean of the pin's 2nd and 3rd slews"""
+    sl = charlib.slews(spec, inp, corner)
+    return round((sl[1] * sl[2]) ** 0.5, 4), LOAD_PF
 TOL = 0.10
 
 
@@ -39,13 +45,12 @@ def check_cell(args):
     pin = [p for p in sub(c, "pin") if p["args"][0] == out][0]
     timing = [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
     net = str(ROOT / "build" / cell / "rc" / f"{cell}.rc.spice")
-    sl = charlib.slews(spec, inp, corner)
-    point = (round((sl[1] * sl[2]) ** 0.5, 4), POINT[1])     # off-grid in both indices
+    pt = point(spec, inp, corner)
     sim = charlib.char_arc(spec, cell, net, corner, arc, ROOT / "build" / "resim" / cell / corner,
-                           points=[point])[0]
+                           points=[pt])[0]
     res = {}
     for key, tab in (("rise_delay", "cell_rise"), ("fall_delay", "cell_fall")):
-        lib_v = table_value(timing, tab, *point)
+        lib_v = table_value(timing, tab, *pt)
         err = abs(lib_v - sim[key]) / sim[key]
         res[tab] = {"lib": round(lib_v, 5), "sim": round(sim[key], 5), "err": round(err, 4), "ok": err <= TOL}
     return cell, f"{inp}->{out}", res
